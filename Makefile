@@ -1,0 +1,42 @@
+# TDI accumulator column: netlists, logic and benches
+
+BLOCKS := ota bias sampler hold_cell cb_bank comparator driver
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
+
+.PHONY: all netlist rtl clean
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top .subckt; restore it so the column can include the cell
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.raw.spice xschem/$*.sch
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@rm -f build/netlist/$*.raw.spice
+
+rtl: build/rtl/tdi_ctrl.vvp
+
+build/rtl/tdi_ctrl.vvp: rtl/tdi_ctrl.sv rtl/tdi_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s tdi_ctrl_cosim -o $@ $^
+
+clean:
+	rm -rf build
+
+# the project's test command, as CI runs it
+.PHONY: test unit signoff
+test: all unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
