@@ -40,3 +40,9 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# the column at typical, and a picture of its TDI frame
+.PHONY: frame
+frame: all
+	signoff sim signoff/tdi_column.toml column --corner typ
+	python3 benches/plot_frame.py build/signoff/tdi_column.sim.column/spec/column/typ/column.txt doc/tdi_frame.png

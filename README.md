@@ -1,0 +1,74 @@
+# TDI accumulator column
+
+A 16-stage charge-compensated analog time-delay-integration (TDI) accumulator column for IHP SG13G2, for high-line-rate push-broom image sensors. One fully differential switched-capacitor integrator sums 16 looks at the same scene line on one of 17 holding capacitors (temporal oversampling 17/16) and reads the sum after the 16th integration. Each integration adds CS/CH = 100/400 fF of the pixel's differential signal, so 16 looks of 150 mV give 600 mV.
+
+Two measures cancel the charge that the long capacitor buses take. Every access swaps the top and bottom plates of the holding capacitor, so the bus coupling of one access is undone by the next. A positive-feedback capacitor Cb, trimmed in test mode by a successive-approximation search in the sequencer, cancels the bus capacitance Cptotal during the hold phase. The technique follows "A 128-stage analog-domain TDI accumulator with charge compensation for CMOS image sensors" (Sensors, vol. 22, article 7050, 2022), sections 2, 3.1 and 3.2. This column differs from it in its 1.2 V swing, MIM density, a slot four times shorter (250 ns against 1 us) and a Cb range fitted to the bus capacitance of this array.
+
+```
+ vinp,vinn --[sampler: TGs, polarity cross, CS 2 x 100 fF]--+ input buses inp, inn (VCM in phi1)
+                                                             |
+             +--[hold_array: 17 x (2 x CH 400 fF, swap switches, clear)]--+
+             +--[cb_bank: 2 x 7 bits, positive feedback; Cx, negative]----+
+             +-----------------[ota: two-stage Miller, SC CMFB]-----------+-- outp, outn
+ ibias --[bias: mirror, VCM = 0.45 VDD]-- vcm (sense pin)                 |
+ clk, phi1, phi1e, phi2, rst_n, test, code_in, load --[tdi_ctrl]--[drivers]--> switches
+ vcmtest -------------------------------[comparator: StrongARM, input swap]<--+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Operation
+
+A line is 17 slots of 250 ns. In slot r (0 to 15) pixel row r is integrated onto capacitor (L - r) mod 17 of line L, so one scene line always lands on the same capacitor, and slot 16 reads the capacitor that took row 15. The polarity of an access follows the parity of its row, and the read is a normal access, so every capacitor starts and ends positive. The idle capacitor is cleared over the whole line before its first use.
+
+| time in slot | phase | what happens |
+|---|---|---|
+| 0 to 110 ns | phi1 | CS tracks the pixel; input buses held at VCM, outputs shorted, Cb and Cx flushed |
+| 105 ns | phi1e falls | the input-bus reset opens first |
+| 115 to 245 ns | phi2 | CS input plates shorted, the selected capacitor in feedback, Cb and Cx connected |
+
+The scene must move one row pitch in 17/16 of a line time (about 4.5 us), because successive looks at one scene line are 18 slots apart. `line_start` marks slot 0 of every line, and `read_valid` marks a read that holds all 16 rows. After reset, and whenever test falls, the sequencer clears every capacitor for one slot and then starts at slot 0 of line 0.
+
+In test mode (test high) the sequencer runs one idle line and then seven trials on capacitor 0, most significant bit first. A trial clears the capacitor, integrates the 150 mV test step 16 times and reads it; the comparator compares outp with VCMTEST twice, with its inputs swapped between the strobes, and the bit is cleared only when both say "above". VCMTEST must be 303.4 mV above the `vcm` sense pin, which puts the threshold half an output step above 600 mV differential so that the search rounds. The search runs in a working register, and the Cb code loads when `done` rises. A code can also be loaded directly through `code_in` and `load`.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vinp, vinn | in | pixel, common mode 0.4 to 0.8 V, up to 150 mV differential |
+| ibias | in | 10 uA into the column |
+| clk | in | 32 MHz, eight cycles a slot, logic level; it reaches only the sequencer |
+| phi1, phi1e, phi2 | in | non-overlapping phases |
+| rst_n, test, load, code_in[6:0] | in | reset, test mode, direct code load |
+| vcmtest | in | comparison level for the trim, 303.4 mV above vcm |
+| outp, outn | out | integrator outputs |
+| vcm | out | 0.45 VDD, sense only |
+| code[6:0], done | out | Cb code, end of search |
+| line_start, read_valid | out | slot 0 of a line, complete read |
+
+## Files
+
+| path | contents |
+|---|---|
+| xschem/ | leaf cells: ota, bias, sampler, hold_cell, cb_bank, comparator, driver (one driver a control line) |
+| spice/hold_array.spice | 17 hold cells on the buses, with estimated wire loads |
+| spice/tdi_column.spice | column top, with the sequencer through d_cosim |
+| rtl/tdi_ctrl.sv | sequencer and trim search |
+| benches/ | column, trim and power (column.py), loop, settle and noise decks, measurement code |
+| signoff/ | sign-off configuration, locked limits, open items |
+| doc/ | design review and design notes |
+
+## Commands
+
+The column at typical, and a plot of its TDI frame (`doc/tdi_frame.png`, needs matplotlib):
+
+    make frame
+
+The test command, which CI runs:
+
+    make test
+
+It builds the netlists and the sequencer from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, xschem and Icarus Verilog. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.

@@ -1,0 +1,28 @@
+# Design notes
+
+Each note is a failure met while building the column, with its cause and the fix or the state it was left in.
+
+## Column and benches
+
+- **Sequencer hung in ngspice.** Icarus' d_cosim shim spun for ever in its step function with a single 74-bit output port (it also hung on 33, 34 and 65 bits in a small test). The outputs now leave the module as four vectors of at most 23 bits, listed in one bracket of the d_cosim instance in declaration order, MSB first.
+- **Double clock edges.** An adc_bridge with in_low below in_high passes an unknown state, so Icarus saw 0 to x and x to 1 as two rising edges. Both thresholds are now vdd/2.
+- **Column run far too slow.** The first column runs took 25 s per 250 ns slot, most of it at the 16 clock edges a slot, which set breakpoints and switched two drivers. The clock reaches only the sequencer, so it is now given at logic level (d_osc), and the two comparator strobes are made inside the sequencer from both clock edges. The phases have tanh edges with no breakpoints, and the clears are levels held over a line, which drops 17 drivers. A slot now takes about 4.5 s on one core.
+- **Logic time reversal.** Raising XSPICE's trtol from 1 to 3 cut the run time by a further third, but the Icarus shim then reported steps rejected back past a clock edge at slot starts. The run keeps trtol at 1 and fails on any such report.
+- **No operating point for the column.** The open-loop OTA and the floating plates stop the DC solution, and ngspice's fallback leaves latches undecided. The column starts from zero with `uic`; reset, the clear slot and the idle line give the CMFB time to settle before the first trial.
+- **Noise bench without a DC solution in phi2.** The floating buses and plates made the phi2 operating point fail. A 100 Gohm shunt on every node fixes it, but the shunt is noisy, so the noise is integrated from 1 MHz, where its share is about 15 uV. The first transfer figure was 1.6 mV because the probe read the buses, which include the switch noise; it now reads across the holding capacitor's plates.
+
+## Blocks
+
+- **Hold-cell switches at slow_cold (open).** At ss, -20 C and 1.08 V the NMOS threshold is about 0.5 V, so the input-bus NMOS has only 0.59 V of drive at VCM and the output TGs have a dead zone near 0.5 V. The switch path reaches 107 to 169 kOhm, phi2 rings and does not settle, and one phi1 leaves 4.4 % of a capacitor uncleared. No sizing reaches it; a boosted gate drive for the bus switches is the likely fix.
+- **Cx larger than planned.** The switch junctions add about 4 fF to each plate, so the mean plate-to-ground capacitance is about 6 fF, not 2.5 fF. Cx is 6.7 fF. The residue at the hot corners is about 0.14 % per access, near the 0.5 LSB limit.
+- **Sampler tracking at slow_cold.** A 0.5/1 um reset TG left -0.28 % after 105 ns. The reset TG is now 1/1 um with two fingers and the input TGs 2/4 um, which leaves under 0.0003 %.
+- **Memory after a clear (open).** The clear TG shorts the two plates but leaves them at a floating common level; the bottom plate's ground charge then brings back about 0.8 % of the old value at the next access. Clearing each plate to VCM would remove it, at the cost of a VCM port on the cell.
+- **Bit 0 middle node.** Two MIMs in series leave a floating node. A 0.15 um flush NMOS gives it a DC level; the LSB becomes 1.03 fF.
+- **Comparator offset.** A strong tail with small latch devices gave offsets of -5 to +3 mV over four mismatch samples, because the pair ran at high overdrive. A weak 1/1 um tail and 8/0.5 um latch devices bring the sample sigma to about 1.2 mV, still twice the 0.6 mV goal.
+- **Comparator kickback (open).** The evaluation kick is about 140 mV on a 5 kOhm source. With unequal source impedances on the two inputs it does not cancel between the swapped strobes, and 1 mV decisions come out wrong. A preamplifier in front of the latch is the planned fix.
+- **OTA input capacitance (open).** With gm1 = 0.83 mS for Cc = 4 pF, the PMOS pair needs about 44 fF per side, which pushes the bus node past the 200 fF of the noise budget. The pair's tail also has only 63 mV of headroom at slow_cold.
+- **OTA common-mode loop at slow_cold (open).** With the tail in triode, the output common mode feeds back through CH and the bus into the tail, and the CMFB loop's phase margin falls to 18 deg.
+- **OTA gain at fast_hot (open).** Short cascodes went into triode; longer cascodes and a longer triode resistor recovered 8 dB, but the gain is 62 dB against 66 dB.
+- **OTA settling at slow_hot (open).** 131 ns against 100 ns; more current in both stages still fits the power budget.
+- **OTA common-mode offset.** The CMFB replica left 6.6 mV of systematic offset from drain-voltage differences; a wider replica device brings it to 1.6 mV at typical.
+- **Bias divider current.** The first divider drew 11.3 uA at fast_hot; longer resistors bring it to 9.5 uA.
