@@ -31,15 +31,30 @@ def environment():
         sys.exit(f"column bench: {missing} is not set; run it through signoff")
 
 
+BAD_LOG = re.compile(r"error|fatal|timestep too small|aborted|time reversal", re.I)
+
+
 def run_ngspice(deck_path, log_path, minutes):
+    """Run one deck; stop at the first error, since a run that reports one is lost anyway."""
     started = time.monotonic()
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=60 * minutes)
-    text = log_path.read_text(errors="replace")
-    bad = [line.strip() for line in text.split("\n") if re.search(r"error|fatal|timestep too small|aborted|time reversal", line, re.I)]
-    if done.returncode or bad:
-        sys.exit(f"ngspice failed on {deck_path.name} (exit {done.returncode}): {bad[:3]}")
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+        bad = []
+        for line in process.stdout:
+            log.write(line)
+            # ngspice runs its lines together with the progress report, so look inside each line
+            if BAD_LOG.search(line):
+                bad.append(line.strip()[-160:])
+                process.kill()
+                break
+            if time.monotonic() - started > 60 * minutes:
+                bad.append(f"no result after {minutes} minutes")
+                process.kill()
+                break
+        process.wait()
+    if process.returncode or bad:
+        sys.exit(f"ngspice failed on {deck_path.name} (exit {process.returncode}): {bad[:3]}")
     return time.monotonic() - started
 
 
@@ -143,15 +158,19 @@ POWER_START = 4
 
 
 def column_deck(env, vdd, mode):
-    """Trim then scene (column), the trim alone (trim), or test low and two lines of TDI (power)."""
+    """Trim then scene (column), the trim alone (trim), or test low and three lines of TDI (power)."""
     if mode == "power":
-        levels = [timeline.TEST_STEP] * (POWER_START + 2 * timeline.LINE_SLOTS + 1)
+        levels = [timeline.TEST_STEP] * (POWER_START + 3 * timeline.LINE_SLOTS + 1)
         test = "vtest test_src 0 0"
     else:
         levels = timeline.pixel_levels(LINES, trim_only=mode == "trim")
         fall = timeline.TEST_FALL
         test = f"vtest test_src 0 pwl(0 {vdd} {fall:.12g} {vdd} {fall + 1e-9:.12g} 0)"
     stop = len(levels) * timeline.SLOT
+    average = ""
+    if mode == "power":
+        start = (POWER_START + timeline.LINE_SLOTS) * timeline.SLOT
+        average = f"meas tran supply_avg avg i(vsup) from={start:.12g} to={start + 2 * timeline.LINE_SLOTS * timeline.SLOT:.12g}\n"
     clock = timeline.CLOCK
     bits = " ".join(["0"] * 7)
     return f"""* column bench: {mode}
@@ -185,7 +204,7 @@ rvcmtest vcmtest_src vcmtest 1k
 .control
 save {" ".join(f"v({name})" for name in SAVED)} i(vsup)
 tran 5n {stop:.12g} uic
-linearize
+{average}linearize
 wrdata column.txt {" ".join(f"v({name})" for name in SAVED)} i(vsup)
 .endc
 .end
@@ -242,11 +261,12 @@ def scene_figures(traces, vdd):
             **{f"read{line}_mv": 1000 * value for line, value in reads.items()}}
 
 
-def supply_mw(traces, vdd):
-    first = POWER_START
-    times = [(first + step / 10) * timeline.SLOT for step in range(2 * timeline.LINE_SLOTS * 10)]
-    current = sum(-traces["i(vsup)"].at(t) for t in times) / len(times)
-    return 1000 * vdd * current
+def supply_mw(log, vdd):
+    """Average supply power over two lines of TDI, after one line for the start from zero."""
+    found = re.findall(r"^supply_avg\s*=\s*(\S+)", log.read_text(), re.M)
+    if len(found) != 1:
+        sys.exit("column bench: the supply average was not measured")
+    return -1000 * vdd * float(found[0])
 
 
 def main():
@@ -261,7 +281,7 @@ def main():
     vdd, traces, seconds = run_column(env, mode, folder)
     figures["run_minutes"] = seconds / 60
     if mode == "power":
-        figures["power_mw"] = supply_mw(traces, vdd)
+        figures["power_mw"] = supply_mw(folder / "power.log", vdd)
     else:
         code = trim_code(traces, vdd)
         figures |= {"trim_code": code, "trim_error_lsb": abs(code - figures["cptotal_lsb"]),

@@ -4,6 +4,7 @@
 .model tdi_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model tdi_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n)
 .model tdi_inv d_inverter(rise_delay=10p fall_delay=10p)
+.model tdi_delay d_buffer(rise_delay=2n fall_delay=2n input_load=1f)
 .model tdi_logic d_cosim(simulation="ivlng" sim_args=["tdi_ctrl.vvp"])
 
 .subckt tdi_column vdd vss vinp vinn ibias clk phi1 phi1e phi2 rst_n test load
@@ -22,13 +23,13 @@ alogic [clk d_rst_n d_phi2 d_test d_load d_code_in6 d_code_in5 d_code_in4 d_code
 + d_cl2 d_cl1 d_cl0 d_st d_cr d_zs d_cb6 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1
 + d_cb0 d_ce d_cs d_hd d_done d_line_start d_read_valid d_code6 d_code5 d_code4 d_code3 d_code2
 + d_code1 d_code0] tdi_logic
-adac [d_sn16 d_sn15 d_sn14 d_sn13 d_sn12 d_sn11 d_sn10 d_sn9 d_sn8 d_sn7 d_sn6 d_sn5
-+ d_sn4 d_sn3 d_sn2 d_sn1 d_sn0 d_ss16 d_ss15 d_ss14 d_ss13 d_ss12 d_ss11 d_ss10
-+ d_ss9 d_ss8 d_ss7 d_ss6 d_ss5 d_ss4 d_ss3 d_ss2 d_ss1 d_ss0 d_cl16 d_cl15
-+ d_cl14 d_cl13 d_cl12 d_cl11 d_cl10 d_cl9 d_cl8 d_cl7 d_cl6 d_cl5 d_cl4 d_cl3
-+ d_cl2 d_cl1 d_cl0 d_st d_cr d_zs d_cb6 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1
-+ d_cb0 d_ce d_cs d_hd d_done d_line_start d_read_valid d_code6 d_code5 d_code4 d_code3 d_code2
-+ d_code1 d_code0]
+adac [e_sn16 e_sn15 e_sn14 e_sn13 e_sn12 e_sn11 e_sn10 e_sn9 e_sn8 e_sn7 e_sn6 e_sn5
++ e_sn4 e_sn3 e_sn2 e_sn1 e_sn0 e_ss16 e_ss15 e_ss14 e_ss13 e_ss12 e_ss11 e_ss10
++ e_ss9 e_ss8 e_ss7 e_ss6 e_ss5 e_ss4 e_ss3 e_ss2 e_ss1 e_ss0 e_cl16 e_cl15
++ e_cl14 e_cl13 e_cl12 e_cl11 e_cl10 e_cl9 e_cl8 e_cl7 e_cl6 e_cl5 e_cl4 e_cl3
++ e_cl2 e_cl1 e_cl0 e_st e_cr e_zs e_cb6 e_cb5 e_cb4 e_cb3 e_cb2 e_cb1
++ e_cb0 e_ce e_cs e_hd e_done e_line_start e_read_valid e_code6 e_code5 e_code4 e_code3 e_code2
++ e_code1 e_code0]
 + [l_sn16 l_sn15 l_sn14 l_sn13 l_sn12 l_sn11 l_sn10 l_sn9 l_sn8 l_sn7 l_sn6 l_sn5
 + l_sn4 l_sn3 l_sn2 l_sn1 l_sn0 l_ss16 l_ss15 l_ss14 l_ss13 l_ss12 l_ss11 l_ss10
 + l_ss9 l_ss8 l_ss7 l_ss6 l_ss5 l_ss4 l_ss3 l_ss2 l_ss1 l_ss0 clr16 clr15
@@ -37,24 +38,101 @@ adac [d_sn16 d_sn15 d_sn14 d_sn13 d_sn12 d_sn11 d_sn10 d_sn9 d_sn8 d_sn7 d_sn6 d
 + l_cb0 l_ce l_cs l_hd done line_start read_valid code6 code5 code4 code3 code2
 + code1 code0] tdi_dac
 
+* the sequencer's outputs move 2 ns after its clock edge, so no analog step that a clock edge
+* ends has to be taken back: Icarus cannot step back in time
+adelay_sn16 d_sn16 e_sn16 tdi_delay
+adelay_sn15 d_sn15 e_sn15 tdi_delay
+adelay_sn14 d_sn14 e_sn14 tdi_delay
+adelay_sn13 d_sn13 e_sn13 tdi_delay
+adelay_sn12 d_sn12 e_sn12 tdi_delay
+adelay_sn11 d_sn11 e_sn11 tdi_delay
+adelay_sn10 d_sn10 e_sn10 tdi_delay
+adelay_sn9 d_sn9 e_sn9 tdi_delay
+adelay_sn8 d_sn8 e_sn8 tdi_delay
+adelay_sn7 d_sn7 e_sn7 tdi_delay
+adelay_sn6 d_sn6 e_sn6 tdi_delay
+adelay_sn5 d_sn5 e_sn5 tdi_delay
+adelay_sn4 d_sn4 e_sn4 tdi_delay
+adelay_sn3 d_sn3 e_sn3 tdi_delay
+adelay_sn2 d_sn2 e_sn2 tdi_delay
+adelay_sn1 d_sn1 e_sn1 tdi_delay
+adelay_sn0 d_sn0 e_sn0 tdi_delay
+adelay_ss16 d_ss16 e_ss16 tdi_delay
+adelay_ss15 d_ss15 e_ss15 tdi_delay
+adelay_ss14 d_ss14 e_ss14 tdi_delay
+adelay_ss13 d_ss13 e_ss13 tdi_delay
+adelay_ss12 d_ss12 e_ss12 tdi_delay
+adelay_ss11 d_ss11 e_ss11 tdi_delay
+adelay_ss10 d_ss10 e_ss10 tdi_delay
+adelay_ss9 d_ss9 e_ss9 tdi_delay
+adelay_ss8 d_ss8 e_ss8 tdi_delay
+adelay_ss7 d_ss7 e_ss7 tdi_delay
+adelay_ss6 d_ss6 e_ss6 tdi_delay
+adelay_ss5 d_ss5 e_ss5 tdi_delay
+adelay_ss4 d_ss4 e_ss4 tdi_delay
+adelay_ss3 d_ss3 e_ss3 tdi_delay
+adelay_ss2 d_ss2 e_ss2 tdi_delay
+adelay_ss1 d_ss1 e_ss1 tdi_delay
+adelay_ss0 d_ss0 e_ss0 tdi_delay
+adelay_cl16 d_cl16 e_cl16 tdi_delay
+adelay_cl15 d_cl15 e_cl15 tdi_delay
+adelay_cl14 d_cl14 e_cl14 tdi_delay
+adelay_cl13 d_cl13 e_cl13 tdi_delay
+adelay_cl12 d_cl12 e_cl12 tdi_delay
+adelay_cl11 d_cl11 e_cl11 tdi_delay
+adelay_cl10 d_cl10 e_cl10 tdi_delay
+adelay_cl9 d_cl9 e_cl9 tdi_delay
+adelay_cl8 d_cl8 e_cl8 tdi_delay
+adelay_cl7 d_cl7 e_cl7 tdi_delay
+adelay_cl6 d_cl6 e_cl6 tdi_delay
+adelay_cl5 d_cl5 e_cl5 tdi_delay
+adelay_cl4 d_cl4 e_cl4 tdi_delay
+adelay_cl3 d_cl3 e_cl3 tdi_delay
+adelay_cl2 d_cl2 e_cl2 tdi_delay
+adelay_cl1 d_cl1 e_cl1 tdi_delay
+adelay_cl0 d_cl0 e_cl0 tdi_delay
+adelay_st d_st e_st tdi_delay
+adelay_cr d_cr e_cr tdi_delay
+adelay_zs d_zs e_zs tdi_delay
+adelay_cb6 d_cb6 e_cb6 tdi_delay
+adelay_cb5 d_cb5 e_cb5 tdi_delay
+adelay_cb4 d_cb4 e_cb4 tdi_delay
+adelay_cb3 d_cb3 e_cb3 tdi_delay
+adelay_cb2 d_cb2 e_cb2 tdi_delay
+adelay_cb1 d_cb1 e_cb1 tdi_delay
+adelay_cb0 d_cb0 e_cb0 tdi_delay
+adelay_ce d_ce e_ce tdi_delay
+adelay_cs d_cs e_cs tdi_delay
+adelay_hd d_hd e_hd tdi_delay
+adelay_done d_done e_done tdi_delay
+adelay_line_start d_line_start e_line_start tdi_delay
+adelay_read_valid d_read_valid e_read_valid tdi_delay
+adelay_code6 d_code6 e_code6 tdi_delay
+adelay_code5 d_code5 e_code5 tdi_delay
+adelay_code4 d_code4 e_code4 tdi_delay
+adelay_code3 d_code3 e_code3 tdi_delay
+adelay_code2 d_code2 e_code2 tdi_delay
+adelay_code1 d_code1 e_code1 tdi_delay
+adelay_code0 d_code0 e_code0 tdi_delay
+
 * clears are levels held over a whole line, so they need no phase and come from the sequencer
-aclrinv0 d_cl0 d_clb0 tdi_inv
-aclrinv1 d_cl1 d_clb1 tdi_inv
-aclrinv2 d_cl2 d_clb2 tdi_inv
-aclrinv3 d_cl3 d_clb3 tdi_inv
-aclrinv4 d_cl4 d_clb4 tdi_inv
-aclrinv5 d_cl5 d_clb5 tdi_inv
-aclrinv6 d_cl6 d_clb6 tdi_inv
-aclrinv7 d_cl7 d_clb7 tdi_inv
-aclrinv8 d_cl8 d_clb8 tdi_inv
-aclrinv9 d_cl9 d_clb9 tdi_inv
-aclrinv10 d_cl10 d_clb10 tdi_inv
-aclrinv11 d_cl11 d_clb11 tdi_inv
-aclrinv12 d_cl12 d_clb12 tdi_inv
-aclrinv13 d_cl13 d_clb13 tdi_inv
-aclrinv14 d_cl14 d_clb14 tdi_inv
-aclrinv15 d_cl15 d_clb15 tdi_inv
-aclrinv16 d_cl16 d_clb16 tdi_inv
+aclrinv0 e_cl0 d_clb0 tdi_inv
+aclrinv1 e_cl1 d_clb1 tdi_inv
+aclrinv2 e_cl2 d_clb2 tdi_inv
+aclrinv3 e_cl3 d_clb3 tdi_inv
+aclrinv4 e_cl4 d_clb4 tdi_inv
+aclrinv5 e_cl5 d_clb5 tdi_inv
+aclrinv6 e_cl6 d_clb6 tdi_inv
+aclrinv7 e_cl7 d_clb7 tdi_inv
+aclrinv8 e_cl8 d_clb8 tdi_inv
+aclrinv9 e_cl9 d_clb9 tdi_inv
+aclrinv10 e_cl10 d_clb10 tdi_inv
+aclrinv11 e_cl11 d_clb11 tdi_inv
+aclrinv12 e_cl12 d_clb12 tdi_inv
+aclrinv13 e_cl13 d_clb13 tdi_inv
+aclrinv14 e_cl14 d_clb14 tdi_inv
+aclrinv15 e_cl15 d_clb15 tdi_inv
+aclrinv16 e_cl16 d_clb16 tdi_inv
 aclrb [d_clb16 d_clb15 d_clb14 d_clb13 d_clb12 d_clb11 d_clb10 d_clb9 d_clb8 d_clb7 d_clb6 d_clb5 d_clb4 d_clb3 d_clb2 d_clb1 d_clb0]
 + [clr_b16 clr_b15 clr_b14 clr_b13 clr_b12 clr_b11 clr_b10 clr_b9 clr_b8 clr_b7 clr_b6 clr_b5 clr_b4 clr_b3 clr_b2 clr_b1 clr_b0] tdi_dac
 

@@ -129,3 +129,26 @@ def test_pwl_steps_at_slot_starts():
     assert values[2:4] == [250e-9, 0.6]
     assert values[4] == pytest.approx(251e-9) and values[5] == pytest.approx(0.55)
     assert not math.isnan(sum(values))
+
+
+def test_supply_power_from_the_log(tmp_path):
+    import column
+
+    log = tmp_path / "power.log"
+    log.write_text("supply_avg          =  -2.500000e-04 from=  1.0e-06 to=  9.5e-06\n")
+    assert column.supply_mw(log, 1.2) == pytest.approx(0.3)
+    log.write_text("nothing measured\n")
+    with pytest.raises(SystemExit):
+        column.supply_mw(log, 1.2)
+
+
+def test_a_deck_that_reports_an_error_fails(tmp_path):
+    import column
+
+    good = tmp_path / "good.sp"
+    good.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    assert column.run_ngspice(good, tmp_path / "good.log", 1) >= 0
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* bad\n.include nothere.spice\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SystemExit):
+        column.run_ngspice(bad, tmp_path / "bad.log", 1)
