@@ -37,21 +37,23 @@ BAD_LOG = re.compile(r"error|fatal|timestep too small|aborted|time reversal", re
 def run_ngspice(deck_path, log_path, minutes):
     """Run one deck; stop at the first error, since a run that reports one is lost anyway."""
     started = time.monotonic()
+    bad = []
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, errors="replace")
-        bad = []
-        for line in process.stdout:
-            log.write(line)
-            # ngspice runs its lines together with the progress report, so look inside each line
-            if BAD_LOG.search(line):
-                bad.append(line.strip()[-160:])
-                process.kill()
+                                   stderr=subprocess.STDOUT)
+        # ngspice writes its progress with carriage returns and no newline, so read in pieces
+        tail = ""
+        while chunk := process.stdout.read1(65536).decode(errors="replace"):
+            log.write(chunk)
+            tail = (tail + chunk)[-4096:]
+            if found := BAD_LOG.search(tail):
+                bad.append(tail[found.start():][:160].replace("\r", " ").strip())
                 break
             if time.monotonic() - started > 60 * minutes:
                 bad.append(f"no result after {minutes} minutes")
-                process.kill()
                 break
+        if bad:
+            process.kill()
         process.wait()
     if process.returncode or bad:
         sys.exit(f"ngspice failed on {deck_path.name} (exit {process.returncode}): {bad[:3]}")
@@ -157,6 +159,21 @@ def phase(name, vdd, rise, fall, period=timeline.SLOT, edge=0.3e-9):
 POWER_START = 4
 
 
+def guard_points(vdd):
+    """Breakpoints 0.3 and 0.5 ns after every clock edge of the trial reads, where the comparator works.
+
+    The sequencer sees each clock edge 0.5 ns late. Landing on it in one short step from a breakpoint
+    keeps ngspice from taking that step back past a point that Icarus has already passed.
+    """
+    points = [(0.0, 0.0)]
+    for bit in range(timeline.BITS - 1, -1, -1):
+        read = timeline.trial_read_slot(bit)
+        for edge in range(16 * 2):
+            at = (read - 1) * timeline.SLOT + edge * timeline.CLOCK / 2
+            points += [(at + 0.3e-9, 0.0), (at + 0.5e-9, 1e-3), (at + 0.7e-9, 0.0)]
+    return " ".join(f"{time:.12g} {value:g}" for time, value in points)
+
+
 def column_deck(env, vdd, mode):
     """Trim then scene (column), the trim alone (trim), or test low and three lines of TDI (power)."""
     if mode == "power":
@@ -167,6 +184,7 @@ def column_deck(env, vdd, mode):
         fall = timeline.TEST_FALL
         test = f"vtest test_src 0 pwl(0 {vdd} {fall:.12g} {vdd} {fall + 1e-9:.12g} 0)"
     stop = len(levels) * timeline.SLOT
+    guard = "" if mode == "power" else f"vguard guard 0 pwl({guard_points(vdd)})\nrguard guard 0 1meg\n"
     average = ""
     if mode == "power":
         start = (POWER_START + timeline.LINE_SLOTS) * timeline.SLOT
@@ -196,6 +214,7 @@ rrst rst_src rst_n 100
 rtest test_src test 100
 vload load 0 0
 
+{guard}
 * comparison level follows the VCM sense pin, half an output step above 300 mV
 evcm vcm_copy 0 vcm 0 1
 vstep vcmtest_src vcm_copy 0.3034

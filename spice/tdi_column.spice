@@ -1,8 +1,9 @@
 * tdi_column: 16-stage charge-compensated TDI accumulator column, top level
 
 * logic levels in and out of the sequencer
-.model tdi_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model tdi_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n)
 .model tdi_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n)
+.model tdi_input_delay d_buffer(rise_delay=0.5n fall_delay=0.5n input_load=1f)
 .model tdi_inv d_inverter(rise_delay=10p fall_delay=10p)
 .model tdi_delay d_buffer(rise_delay=2n fall_delay=2n input_load=1f)
 .model tdi_logic d_cosim(simulation="ivlng" sim_args=["tdi_ctrl.vvp"])
@@ -12,10 +13,13 @@
 + outp outn vcm code6 code5 code4 code3 code2 code1 code0 done line_start read_valid
 
 * sequencer, compiled from rtl/tdi_ctrl.sv into the run folder as tdi_ctrl.vvp
-* clk reaches only the sequencer, so it is a logic-level pin
+* clk reaches only the sequencer, so it is a logic-level pin. Icarus cannot step back in time, so
+* every input reaches it 0.5 ns after the event that caused it: ngspice then gets there in small
+* steps, which it does not take back.
+aclkdly clk d_clk tdi_input_delay
 aadc [rst_n phi2 test load code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 dec]
 + [d_rst_n d_phi2 d_test d_load d_code_in6 d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_dec] tdi_adc
-alogic [clk d_rst_n d_phi2 d_test d_load d_code_in6 d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_dec]
+alogic [d_clk d_rst_n d_phi2 d_test d_load d_code_in6 d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_dec]
 + [d_sn16 d_sn15 d_sn14 d_sn13 d_sn12 d_sn11 d_sn10 d_sn9 d_sn8 d_sn7 d_sn6 d_sn5
 + d_sn4 d_sn3 d_sn2 d_sn1 d_sn0 d_ss16 d_ss15 d_ss14 d_ss13 d_ss12 d_ss11 d_ss10
 + d_ss9 d_ss8 d_ss7 d_ss6 d_ss5 d_ss4 d_ss3 d_ss2 d_ss1 d_ss0 d_cl16 d_cl15
@@ -38,8 +42,7 @@ adac [e_sn16 e_sn15 e_sn14 e_sn13 e_sn12 e_sn11 e_sn10 e_sn9 e_sn8 e_sn7 e_sn6 e
 + l_cb0 l_ce l_cs l_hd done line_start read_valid code6 code5 code4 code3 code2
 + code1 code0] tdi_dac
 
-* the sequencer's outputs move 2 ns after its clock edge, so no analog step that a clock edge
-* ends has to be taken back: Icarus cannot step back in time
+* the sequencer's outputs move 2 ns after its clock edge, away from its own step
 adelay_sn16 d_sn16 e_sn16 tdi_delay
 adelay_sn15 d_sn15 e_sn15 tdi_delay
 adelay_sn14 d_sn14 e_sn14 tdi_delay
