@@ -17,7 +17,22 @@ Two measures cancel the charge that the long capacitor buses take. Every access 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), each from `signoff sim signoff/tdi_column.toml BENCH --corner CORNER` on 2026-12-19 with the committed sources; the CI run repeats them. The whole column does not yet complete a run, so the rows that it judges are open (see `signoff/pending`).
+
+| row | limit | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| OTA DC gain, transfer configuration (dB) | >= 66 | 74.4 | 76.3 | 72.6 | 62.3 (missed) |
+| Differential loop phase margin (deg) | >= 55 | 81.0 | 82.5 | 77.7 | 76.5 |
+| CMFB loop phase margin (deg) | >= 55 | 94.4 | 10.8 (missed) | 83.6 | 98.6 |
+| Settling of a 600 mV step to 0.1 %, OTA with the hold array (ns) | <= 100 | 60.9 | 139 (missed) | 131 (missed) | 58.1 |
+| Input-referred noise per integration, from .noise (uV) | <= 500 | 530 (missed) | | | |
+| Column power, three lines of TDI with the first left out (mW) | <= 0.6 | 0.336 | | | |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
+| Effective stages, trim error, TDI error (column) | | not measured: the run stops in the trim | | | |
+
+The noise splits into 278 uV of bus reset (an island of 93 fF as the reset switch sees it), 426 uV of charge left on CH and 149 uV of Cb and Cx flush (kT C, for Cb at code 19). From the AC run of the array at typical, Cptotal is 20.0 fF (18.8 LSB of 1.06 fF) and the mean plate-to-ground capacitance is 6.0 fF (5.6 LSB) against Cx of 6.7 fF.
+
+The column runs one ngspice thread. A four-slot run took 25 s a slot before the clock, phases and clears were reworked (design notes) and 4.5 s a slot after; the one full run at typical (490 slots, trim and 20-line scene) took 24.5 minutes on one core against a plan of 20 minutes.
 
 ## Operation
 
