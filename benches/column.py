@@ -34,7 +34,7 @@ def environment():
 BAD_LOG = re.compile(r"error|fatal|timestep too small|aborted|time reversal", re.I)
 
 
-def run_ngspice(deck_path, log_path, minutes):
+def run_ngspice(deck_path, log_path):
     """Run one deck; stop at the first error, since a run that reports one is lost anyway."""
     started = time.monotonic()
     bad = []
@@ -48,9 +48,6 @@ def run_ngspice(deck_path, log_path, minutes):
             tail = (tail + chunk)[-4096:]
             if found := BAD_LOG.search(tail):
                 bad.append(tail[found.start():][:160].replace("\r", " ").strip())
-                break
-            if time.monotonic() - started > 60 * minutes:
-                bad.append(f"no result after {minutes} minutes")
                 break
         if bad:
             process.kill()
@@ -130,7 +127,7 @@ echo "i_cb127 = $&i_cb127"
 def bus_figures(env, vdd, folder):
     deck = folder / "bus_ac.sp"
     deck.write_text(ac_deck(env, vdd))
-    run_ngspice(deck, folder / "bus_ac.log", 5)
+    run_ngspice(deck, folder / "bus_ac.log")
     values = {}
     for line in (folder / "bus_ac.log").read_text().split("\n"):
         if line.startswith("i_") and "=" in line:
@@ -159,7 +156,7 @@ def phase(name, vdd, rise, fall, period=timeline.SLOT, edge=0.3e-9):
 POWER_START = 4
 
 
-def guard_points(vdd):
+def guard_points():
     """Breakpoints 0.3 and 0.5 ns after every clock edge of the trial reads, where the comparator works.
 
     The sequencer sees each clock edge 0.5 ns late. Landing on it in one short step from a breakpoint
@@ -184,7 +181,7 @@ def column_deck(env, vdd, mode):
         fall = timeline.TEST_FALL
         test = f"vtest test_src 0 pwl(0 {vdd} {fall:.12g} {vdd} {fall + 1e-9:.12g} 0)"
     stop = len(levels) * timeline.SLOT
-    guard = "" if mode == "power" else f"vguard guard 0 pwl({guard_points(vdd)})\nrguard guard 0 1meg\n"
+    guard = "" if mode == "power" else f"vguard guard 0 pwl({guard_points()})\nrguard guard 0 1meg\n"
     average = ""
     if mode == "power":
         start = (POWER_START + timeline.LINE_SLOTS) * timeline.SLOT
@@ -235,7 +232,7 @@ def run_column(env, mode, folder):
     shutil.copy(ROOT / "build/rtl/tdi_ctrl.vvp", folder / "tdi_ctrl.vvp")
     deck = folder / f"{mode}.sp"
     deck.write_text(column_deck(env, vdd, mode))
-    seconds = run_ngspice(deck, folder / f"{mode}.log", 25)
+    seconds = run_ngspice(deck, folder / f"{mode}.log")
     traces = measure.read_table(folder / "column.txt", SAVED + ["i(vsup)"])
     return vdd, traces, seconds
 

@@ -147,8 +147,8 @@ def test_a_deck_that_reports_an_error_fails(tmp_path):
 
     good = tmp_path / "good.sp"
     good.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
-    assert column.run_ngspice(good, tmp_path / "good.log", 1) >= 0
+    assert column.run_ngspice(good, tmp_path / "good.log") >= 0
     bad = tmp_path / "bad.sp"
     bad.write_text("* bad\n.include nothere.spice\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     with pytest.raises(SystemExit):
-        column.run_ngspice(bad, tmp_path / "bad.log", 1)
+        column.run_ngspice(bad, tmp_path / "bad.log")
