@@ -32,7 +32,7 @@ Figures from the schematic (no layout is drawn yet), each from `signoff sim sign
 
 The noise splits into 278 uV of bus reset (an island of 93 fF as the reset switch sees it), 426 uV of charge left on CH and 149 uV of Cb and Cx flush (kT C, for Cb at code 19). From the AC run of the array at typical, Cptotal is 20.0 fF (18.8 LSB of 1.06 fF) and the mean plate-to-ground capacitance is 6.0 fF (5.6 LSB) against Cx of 6.7 fF.
 
-The column runs one ngspice thread. A four-slot run took 25 s a slot before the clock, phases and clears were reworked (design notes) and 4.5 s a slot after; the one full run at typical (490 slots, trim and 20-line scene) took 24.5 minutes on one core against a plan of 20 minutes.
+The column runs one ngspice thread. A four-slot run took 25 s a slot before the clock, phases and clears were reworked (design notes), and an eight-slot run 4.5 s a slot after; the one full run at typical (490 slots, trim and 20-line scene) took 24.5 minutes on one core against a plan of 20 minutes.
 
 ## Operation
 
