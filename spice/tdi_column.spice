@@ -14,8 +14,8 @@
 
 * sequencer, compiled from rtl/tdi_ctrl.sv into the run folder as tdi_ctrl.vvp
 * clk reaches only the sequencer, so it is a logic-level pin. Icarus cannot step back in time, so
-* every input reaches it 0.5 ns after the event that caused it: ngspice then gets there in small
-* steps, which it does not take back.
+* every input reaches it 0.5 ns after its event; the column bench puts breakpoints just before those
+* times in the trial reads. The delay alone still let ngspice take steps back past Icarus.
 aclkdly clk d_clk tdi_input_delay
 aadc [rst_n phi2 test load code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 dec]
 + [d_rst_n d_phi2 d_test d_load d_code_in6 d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_dec] tdi_adc

@@ -7,7 +7,7 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Sequencer hung in ngspice.** Icarus' d_cosim shim spun for ever in its step function with a single 74-bit output port (it also hung on 33, 34 and 65 bits in a small test). The outputs now leave the module as four vectors of at most 23 bits, listed in one bracket of the d_cosim instance in declaration order, MSB first.
 - **Double clock edges.** An adc_bridge with in_low below in_high passes an unknown state, so Icarus saw 0 to x and x to 1 as two rising edges. Both thresholds are now vdd/2.
 - **Column run far too slow.** The first column runs took 25 s per 250 ns slot, most of it at the 16 clock edges a slot, which set breakpoints and switched two drivers. The clock reaches only the sequencer, so it is now given at logic level (d_osc), and the two comparator strobes are made inside the sequencer from both clock edges. The phases have tanh edges with no breakpoints, and the clears are levels held over a line, which drops 17 drivers. A slot now takes about 4.5 s on one core.
-- **Logic time reversal.** ngspice processes a logic event inside the analog step that ends at it, and when it then rejects that step it goes back before the event. Icarus cannot go back: its shim reports a time reversal, and the sequencer outputs posted at that edge are lost. With XSPICE's trtol raised to 3 this happened at slot starts. With trtol at 1 the whole column run at typical still met 14 reversals, all at clock edges in the trim's read slots, where the comparator regenerates and kicks the output bus, and after the trim the sequencer's outputs came at wrong times (done fell mid-slot, line_start came once). Delaying the outputs by 2 or 7 ns and Gear integration did not remove them. The clock and every other input now reach Icarus 0.5 ns after their event, so that ngspice gets there in small steps after a breakpoint. The bench stops at the first reversal, since the run is lost from there.
+- **Logic time reversal.** ngspice processes a logic event inside the analog step that ends at it, and when it then rejects that step it goes back before the event. Icarus cannot go back: its shim reports a time reversal, and the sequencer outputs posted at that edge are lost. With XSPICE's trtol raised to 3 this happened at slot starts. With trtol at 1 the whole column run at typical still met 14 reversals, all at clock edges in the trim's read slots, where the comparator regenerates and kicks the output bus, and after the trim the sequencer's outputs came at wrong times (done fell mid-slot, line_start came once). Delaying the outputs by 2 or 7 ns and Gear integration did not remove them. The clock and every other input now reach Icarus 0.5 ns after their event; on its own that still left three reversals in the first trial read, and guard breakpoints 0.3 and 0.5 ns after each clock edge of the trial reads removed them in the runs at typical. The bench stops at the first reversal, since the run is lost from there.
 - **Timestep too small in the trim (open).** With guard breakpoints 0.3 and 0.5 ns after each clock edge of the trial reads, the run at typical met no time reversal, but it stopped at 28 us, just before the end of phi2 in the clear slot of a trial, with 'timestep too small'. Mismatch sample 2 of the trim stopped the same way at 12.2 us and slow_cold at 1.2 us. The kit's note that Gear integration with reltol 1e-4 helps has not been tried on the column yet.
 - **Trim lands far above Cptotal (open).** The one trim run that finished (mismatch sample 1 at typical, in the CI run of 2026-12-19) found code 31 against an array Cptotal of 18.8 LSB, an error of 12.2 LSB. At the first trial read the output common mode was 19 mV from VCM and the input buses were 64 mV from VCM at the end of phi2, both well past the plan's 1.5 mV and 30 mV, so the common-mode loop and the bus common mode are the first suspects.
 - **No operating point for the column.** The open-loop OTA and the floating plates stop the DC solution, and ngspice's fallback leaves latches undecided. The column starts from zero with `uic`; reset, the clear slot and the idle line give the CMFB time to settle before the first trial.
