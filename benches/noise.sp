@@ -1,7 +1,11 @@
-** Input-referred noise of one integration, estimated from .noise
+** Input-referred noise of one integration, estimated from .noise and an AC run
 
-* ngspice has no periodic noise analysis, so each phase is a .noise run at its operating point:
-* the input-bus reset when phi1e opens, then the charge left on the holding capacitor when phi2 ends.
+* ngspice has no periodic noise analysis, so each phase is taken at its operating point.
+* When phi1e opens, phi1 is still high, so the pixel holds CS's other plate and the island that
+* freezes is CS and all else on the bus. Its capacitance comes from an AC run in that state, and
+* benches/noise_island.py turns it into the reset term. Cb and Cx are off the bus in phi1 and count
+* in the flush term. A .noise run of the charge through a resistor standing in for the reset switch
+* (1 to 10 kohm) gave 399 to 411 uV against the 410 uV of this method.
 
 .include spice/hold_array.spice
 
@@ -58,9 +62,16 @@ lcmfb cmfb_dc xota.cmfb 1e12
 
 * thermal energy at the run's temperature, read back in the control section
 bkt kt 0 v=1.380649e-23*(273.15+temper)*1e21
+btk tk 0 v=273.15+temper
 
-* probes: bus voltage, and charge left on CH over CS
-ebus qbus 0 inn inp 1
+* island probe: the buses driven from vcm, antiphase, through resistors that are open (1e15 ohm)
+* in every run but the AC run of the island
+vdrn drvn vcm dc 0 ac 0
+vdrp drvp vcm dc 0 ac 0
+rdrn drvn inn 1e15 noisy=0
+rdrp drvp inp 1e15 noisy=0
+
+* probe: charge left on CH over CS
 ehp qch qhn xarr.xc0.ya xarr.xc0.xa 4
 ehn qhn 0 xarr.xc0.xb xarr.xc0.yb 4
 
@@ -69,19 +80,20 @@ op
 let high = v(vdd)
 set supply = $&high
 let kt = v(kt) * 1e-21
+let temp_k = v(tk)
 
 * phi2: holding capacitor in the loop, Cb and Cx connected; the charge left on CH when phi2 ends
 noise v(qch) vpixp dec 20 1meg 100g
 let s_transfer = onoise_total^2
 
-* phi1: bus reset and sampler. The reset leaves kT C of charge on the island, and C follows from
-* the bus noise itself (kT/C per side), which takes in the OTA's input as the reset switch sees it.
+* phi1e open, phi1 still high: the reset switches off, the pixel on CS, Cb and Cx off the bus
+* and flushed, the idle hold cells off, the OTA in its phi1 state
 alter vp1 dc = $supply
 alter vp1b dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $supply
-alter vrst dc = $supply
-alter vrstb dc = 0
+alter vrst dc = 0
+alter vrstb dc = $supply
 alter vstr dc = $supply
 alter vstrb dc = 0
 alter vfl dc = $supply
@@ -89,24 +101,53 @@ alter vsel dc = 0
 alter vselb dc = $supply
 alter vcb dc = 0
 alter vcbb dc = $supply
-noise v(qbus) vpixp dec 20 1meg 100g
-let v_bus = onoise_total
-let c_island = 2 * op1.kt / v_bus^2
-let s_reset = 2 * op1.kt * c_island / 100e-15^2
+* pixel at AC ground, bus driven +-1 V about vcm
+alter vpixp acmag = 0
+alter rdrn resistance = 1e-3
+alter rdrp resistance = 1e-3
+alter vdrn acmag = 1
+alter vdrp acmag = 1
+alter vdrp acphase = 180
+* 10 and 20 MHz, where the island reads flat to 0.2 %. Below, the OTA (open loop in phi1, its
+* outputs shorted) lifts its input pair's drains and adds Miller capacitance that holds almost no
+* reset noise: 16 fF at 1 MHz. Above, the switches and the pixel resistance cut CS off (0.3 % low
+* at 20 MHz). ngspice's ac lin 2 gives one point, so three are run and the middle one is unused.
+ac lin 3 10meg 20meg
+* admittances per side in differential mode: bus current, and the pixel current through CS
+let v_diff = v(inn) - v(inp)
+let y_island = (i(vdrp) - i(vdrn)) / v_diff
+let y_cs = (i(vpixp) - i(vpixn)) / v_diff
+let f_lo = real(frequency[0])
+let f_hi = real(frequency[2])
+let island_g_lo = real(y_island[0])
+let island_b_lo = imag(y_island[0])
+let island_g_hi = real(y_island[2])
+let island_b_hi = imag(y_island[2])
+let cs_b_lo = imag(y_cs[0])
+let cs_b_hi = imag(y_cs[2])
 
 * Cb and Cx flushed to vcm in phi1 carry kT C of charge per side (Cb at code 19: 20.2 fF, Cx 6.7 fF)
 let s_flush = 2 * op1.kt * 26.9e-15 / 100e-15^2
 
-let total = sqrt(s_reset + noise2.s_transfer + s_flush) * 1e6
-let reset_uv = sqrt(s_reset) * 1e6
 let transfer_uv = sqrt(noise2.s_transfer) * 1e6
 let flush_uv = sqrt(s_flush) * 1e6
-let island = c_island * 1e15
-echo "noise_uv = $&total"
-echo "reset_uv = $&reset_uv"
 echo "transfer_uv = $&transfer_uv"
 echo "flush_uv = $&flush_uv"
-echo "island_ff = $&island"
+
+* inputs of the post script, in this run's folder
+let temp_k = op1.temp_k
+echo "temp_k $&temp_k" > noise_island.txt
+echo "cs_design_ff 100" >> noise_island.txt
+echo "freq_lo_hz $&f_lo" >> noise_island.txt
+echo "freq_hi_hz $&f_hi" >> noise_island.txt
+echo "island_g_lo $&island_g_lo" >> noise_island.txt
+echo "island_b_lo $&island_b_lo" >> noise_island.txt
+echo "island_g_hi $&island_g_hi" >> noise_island.txt
+echo "island_b_hi $&island_b_hi" >> noise_island.txt
+echo "cs_b_lo $&cs_b_lo" >> noise_island.txt
+echo "cs_b_hi $&cs_b_hi" >> noise_island.txt
+echo "transfer_uv $&transfer_uv" >> noise_island.txt
+echo "flush_uv $&flush_uv" >> noise_island.txt
 .endc
 
 .end
