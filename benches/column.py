@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Column bench: bus capacitances from an AC run, then the trim and a moving scene on the whole column.
 
-Usage: column.py [column|trim|power]. Runs under signoff's command bench, which sets SIGNOFF_DIR,
+Usage: column.py [column|trim|memory|power]. Runs under signoff's command bench, which sets SIGNOFF_DIR,
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, and prints figures as `name = number`.
 """
 
@@ -35,23 +35,13 @@ BAD_LOG = re.compile(r"error|fatal|timestep too small|aborted|time reversal", re
 
 
 def run_ngspice(deck_path, log_path):
-    """Run one deck; stop at the first error, since a run that reports one is lost anyway."""
+    """Run one deck to its end and keep all it printed; any error line loses the run."""
     started = time.monotonic()
-    bad = []
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT)
-        # ngspice writes its progress with carriage returns and no newline, so read in pieces
-        tail = ""
-        while chunk := process.stdout.read1(65536).decode(errors="replace"):
-            log.write(chunk)
-            tail = (tail + chunk)[-4096:]
-            if found := BAD_LOG.search(tail):
-                bad.append(tail[found.start():][:160].replace("\r", " ").strip())
-                break
-        if bad:
-            process.kill()
-        process.wait()
+    with open(log_path, "wb") as log:
+        process = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
+                                 stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace").replace("\r", "\n")
+    bad = [line.strip()[:160] for line in text.split("\n") if BAD_LOG.search(line)]
     if process.returncode or bad:
         sys.exit(f"ngspice failed on {deck_path.name} (exit {process.returncode}): {bad[:3]}")
     return time.monotonic() - started
@@ -93,11 +83,27 @@ vfoutn foutn 0 {vcm} ac 1
 vfinp finp 0 {vcm}
 vfoutp foutp 0 {vcm}
 vfvcm fvcm 0 {vcm}
+xcb2 vdd 0 xinp xinn xoutp xoutn xvcm {cb_off} vdd 0 0 cb_bank
+xcb3 vdd 0 yinp yinn youtp youtn yvcm {cb_off} 0 vdd 0 cb_bank
+vxinn xinn 0 {vcm}
+vxoutp xoutp 0 {vcm} ac 1
+vxinp xinp 0 {vcm}
+vxoutn xoutn 0 {vcm}
+vxvcm xvcm 0 {vcm}
+vyinn yinn 0 {vcm}
+vyoutp youtp 0 {vcm} ac 1
+vyinp yinp 0 {vcm}
+vyoutn youtn 0 {vcm}
+vyvcm yvcm 0 {vcm}
 .control
 alter voutp acmag = 1
 ac lin 1 1meg 1meg
 let i_inn_outp = imag(i(vinn))
 let i_inp_outp = imag(i(vinp))
+let i_cx_on = imag(i(vxinn))
+let i_cx_off = imag(i(vyinn))
+echo "i_cx_on = $&i_cx_on"
+echo "i_cx_off = $&i_cx_off"
 echo "i_inn_outp = $&i_inn_outp"
 echo "i_inp_outp = $&i_inp_outp"
 alter voutp acmag = 0
@@ -133,7 +139,8 @@ def bus_figures(env, vdd, folder):
         if line.startswith("i_") and "=" in line:
             name, value = line.split("=", 1)
             values[name.strip()] = float(value)
-    wanted = ["i_inn_outp", "i_inp_outp", "i_inn_outn", "i_inp_outn", "i_plate_x", "i_plate_y", "i_cb0", "i_cb127"]
+    wanted = ["i_inn_outp", "i_inp_outp", "i_inn_outn", "i_inp_outn", "i_plate_x", "i_plate_y", "i_cb0", "i_cb127",
+              "i_cx_on", "i_cx_off"]
     missing = [name for name in wanted if name not in values]
     if missing:
         sys.exit(f"column bench: the AC run printed no {missing}")
@@ -141,23 +148,36 @@ def bus_figures(env, vdd, folder):
     lsb = measure.cb_lsb(farads["i_cb127"], farads["i_cb0"])
     cp = measure.cptotal(farads["i_inn_outp"], farads["i_inn_outn"], farads["i_inp_outn"], farads["i_inp_outp"])
     cg = (farads["i_plate_x"] + farads["i_plate_y"]) / 2
-    return {"cb_lsb_ff": lsb * 1e15, "cptotal_ff": cp * 1e15, "cptotal_lsb": cp / lsb, "cg_ff": cg * 1e15, "cg_lsb": cg / lsb}
+    cx = farads["i_cx_on"] - farads["i_cx_off"]
+    return {"cb_lsb_ff": lsb * 1e15, "cptotal_ff": cp * 1e15, "cptotal_lsb": cp / lsb, "cg_ff": cg * 1e15, "cg_lsb": cg / lsb,
+            "cx_ff": cx * 1e15, "cx_residue_lsb": (cx - cg) / lsb, "neutral_code": (cp + cx - cg) / lsb,
+            "vcmtest_mv": 1000 * measure.trim_level(cg, lsb)}
 
 
 # transient of the whole column --------------------------------------------------------------------
 
-def phase(name, vdd, rise, fall, period=timeline.SLOT, edge=0.3e-9):
-    """A periodic phase with tanh edges through 100 ohm: real edges that set no breakpoints."""
-    step = lambda at: f"0.5*(1+tanh((time-{period}*floor(time/{period})-{at:.12g})/{edge}))"
-    return (f"b{name} {name}_src 0 v={vdd}*({step(rise)}-{step(fall)}+{step(rise + period)})\n"
-            f"r{name} {name}_src {name} 100\n")
+PHASES = {"phi1": (0.5e-9, 110e-9), "phi1e": (0.5e-9, 105e-9), "phi2": (115e-9, 245e-9)}
+
+
+def phase(name, vdd, slots, edge=0.5e-9):
+    """A phase as a PWL source through 100 ohm. Its corners are breakpoints, so no analog step
+    straddles an edge."""
+    rise, fall = PHASES[name]
+    points = []
+    for slot in range(slots):
+        start = slot * timeline.SLOT
+        points += [(start + rise, 0), (start + rise + edge, vdd), (start + fall, vdd), (start + fall + edge, 0)]
+    rows = [" ".join(f"{time:.12g} {level:g}" for time, level in points[index:index + 8])
+            for index in range(0, len(points), 8)]
+    return f"v{name} {name}_src 0 pwl(0 0\n+ " + "\n+ ".join(rows) + ")\n" + f"r{name} {name}_src {name} 100\n"
 
 
 POWER_START = 4
 
 
 def guard_points():
-    """Breakpoints 0.3 and 0.5 ns after every clock edge of the trial reads, where the comparator works.
+    """Breakpoints 0.3 and 0.5 ns after every clock edge of a trial's last integration and its read,
+    where the comparator works, up to the edge that ends the read.
 
     The sequencer sees each clock edge 0.5 ns late. Landing on it in one short step from a breakpoint
     keeps ngspice from taking that step back past a point that Icarus has already passed.
@@ -165,21 +185,51 @@ def guard_points():
     points = [(0.0, 0.0)]
     for bit in range(timeline.BITS - 1, -1, -1):
         read = timeline.trial_read_slot(bit)
-        for edge in range(16 * 2):
+        for edge in range(2 * 16 + 1):
             at = (read - 1) * timeline.SLOT + edge * timeline.CLOCK / 2
             points += [(at + 0.3e-9, 0.0), (at + 0.5e-9, 1e-3), (at + 0.7e-9, 0.0)]
     return " ".join(f"{time:.12g} {value:g}" for time, value in points)
 
 
-def column_deck(env, vdd, mode):
-    """Trim then scene (column), the trim alone (trim), or test low and three lines of TDI (power)."""
+CM_NODES = ["xcol.xota.cmfb", "xcol.xota.cmfb_bias", "xcol.xota.mid_p", "xcol.xota.mid_n", "xcol.xota.tail"]
+
+
+def saved(mode):
+    return SAVED + (CM_NODES if mode == "memory" else [])
+
+
+def code_sources(codes, vdd):
+    """code_in pins for fixed-code trials: each trial's code is set in the middle of its clear slot."""
+    lines = []
+    for bit in range(timeline.BITS - 1, -1, -1):
+        level = lambda code: vdd if code >> bit & 1 else 0
+        points = [(0.0, level(codes[0]))]
+        for trial in range(1, len(codes)):
+            at = (timeline.FIRST_TRIAL + trial * timeline.TRIAL_SLOTS) * timeline.SLOT + timeline.SLOT / 2
+            points += [(at, level(codes[trial - 1])), (at + 1e-9, level(codes[trial]))]
+        text = " ".join(f"{time:.12g} {value:g}" for time, value in points)
+        lines.append(f"vcode{bit} code_src{bit} 0 pwl({text})\nrcode{bit} code_src{bit} code_in{bit} 100")
+    return "\n".join(lines) + "\n"
+
+
+def column_deck(env, vdd, mode, level, codes=None):
+    """Trim then scene (column), the trim alone (trim), fixed-code trials (memory), or test low
+    and three lines of TDI (power). level is VCMTEST above vcm."""
+    pins = " ".join(f"code_in{bit}" for bit in range(timeline.BITS - 1, -1, -1))
     if mode == "power":
         levels = [timeline.TEST_STEP] * (POWER_START + 3 * timeline.LINE_SLOTS + 1)
         test = "vtest test_src 0 0"
+    elif mode == "memory":
+        levels = [timeline.TEST_STEP] * (timeline.trial_read_slot(timeline.BITS - len(codes)) + 2)
+        test = f"vtest test_src 0 {vdd}"
     else:
         levels = timeline.pixel_levels(LINES, trim_only=mode == "trim")
         fall = timeline.TEST_FALL
         test = f"vtest test_src 0 pwl(0 {vdd} {fall:.12g} {vdd} {fall + 1e-9:.12g} 0)"
+    if mode == "memory":
+        controls = f"vload load 0 {vdd}\n" + code_sources(codes, vdd)
+    else:
+        controls = "vload load 0 0\n" + "".join(f"vcode{bit} code_in{bit} 0 0\n" for bit in range(timeline.BITS))
     stop = len(levels) * timeline.SLOT
     guard = "" if mode == "power" else f"vguard guard 0 pwl({guard_points()})\nrguard guard 0 1meg\n"
     average = ""
@@ -187,12 +237,12 @@ def column_deck(env, vdd, mode):
         start = (POWER_START + timeline.LINE_SLOTS) * timeline.SLOT
         average = f"meas tran supply_avg avg i(vsup) from={start:.12g} to={start + 2 * timeline.LINE_SLOTS * timeline.SLOT:.12g}\n"
     clock = timeline.CLOCK
-    bits = " ".join(["0"] * 7)
+    names = " ".join(f"v({name})" for name in saved(mode))
     return f"""* column bench: {mode}
 {header(env)}.include {ROOT}/spice/tdi_column.spice
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u
-xcol vdd 0 vinp vinn ibias clk phi1 phi1e phi2 rst_n test load {bits} vcmtest
+xcol vdd 0 vinp vinn ibias clk phi1 phi1e phi2 rst_n test load {pins} vcmtest
 + outp outn vcm code6 code5 code4 code3 code2 code1 code0 done line_start read_valid tdi_column
 
 * pixel, clock and phases through their source impedance
@@ -200,7 +250,7 @@ vpixp pixp 0 pwl({timeline.pwl(levels, timeline.PIXEL_CM, +1)})
 vpixn pixn 0 pwl({timeline.pwl(levels, timeline.PIXEL_CM, -1)})
 rpixp pixp vinp {SOURCE_OHMS}
 rpixn pixn vinn {SOURCE_OHMS}
-{phase("phi1", vdd, 0.5e-9, 110e-9)}{phase("phi1e", vdd, 0.5e-9, 105e-9)}{phase("phi2", vdd, 115e-9, 245e-9)}
+{phase("phi1", vdd, len(levels))}{phase("phi1e", vdd, len(levels))}{phase("phi2", vdd, len(levels))}
 * the clock reaches only the sequencer, so it is given at logic level
 vclk_rate clk_rate 0 1
 aclk clk_rate clk clock32
@@ -209,31 +259,30 @@ vrst rst_src 0 pwl(0 0 {timeline.RESET_RELEASE:.12g} 0 {timeline.RESET_RELEASE +
 rrst rst_src rst_n 100
 {test}
 rtest test_src test 100
-vload load 0 0
-
+{controls}
 {guard}
-* comparison level follows the VCM sense pin, half an output step above 300 mV
+* comparison level follows the VCM sense pin
 evcm vcm_copy 0 vcm 0 1
-vstep vcmtest_src vcm_copy 0.3034
+vstep vcmtest_src vcm_copy {level:.6f}
 rvcmtest vcmtest_src vcmtest 1k
 
 .control
-save {" ".join(f"v({name})" for name in SAVED)} i(vsup)
+save {names} i(vsup)
 tran 5n {stop:.12g} uic
 {average}linearize
-wrdata column.txt {" ".join(f"v({name})" for name in SAVED)} i(vsup)
+wrdata column.txt {names} i(vsup)
 .endc
 .end
 """
 
 
-def run_column(env, mode, folder):
+def run_column(env, mode, folder, level, codes=None):
     vdd = float(env["vdd"])
     shutil.copy(ROOT / "build/rtl/tdi_ctrl.vvp", folder / "tdi_ctrl.vvp")
     deck = folder / f"{mode}.sp"
-    deck.write_text(column_deck(env, vdd, mode))
+    deck.write_text(column_deck(env, vdd, mode, level, codes))
     seconds = run_ngspice(deck, folder / f"{mode}.log")
-    traces = measure.read_table(folder / "column.txt", SAVED + ["i(vsup)"])
+    traces = measure.read_table(folder / "column.txt", saved(mode) + ["i(vsup)"])
     return vdd, traces, seconds
 
 
@@ -248,16 +297,29 @@ def trim_code(traces, vdd):
     return measure.code_from_levels([traces[f"code{bit}"].at(when) for bit in range(6, -1, -1)], vdd)
 
 
-def output_cm_mv(traces):
-    when = timeline.end_of_phi2(timeline.trial_read_slot(6))
-    cm = (traces["outp"].at(when) + traces["outn"].at(when)) / 2
-    return measure.worst_deviation_mv([cm], [traces["vcm"].at(when)])
+# Over-range trials drive the outputs to the rails by design, so the common-mode figures count only
+# accesses whose differential output stays within full scale plus the 20 % over-compensation margin.
+IN_RANGE = 1.2 * measure.FULL_SCALE
 
 
-def input_cm_mv(traces, last_slot):
-    times = [timeline.end_of_phi2(slot) for slot in range(timeline.FIRST_TRIAL, last_slot)]
-    cms = [(traces["xcol.inp"].at(t) + traces["xcol.inn"].at(t)) / 2 for t in times]
+def worst_cm_mv(traces, slots, plus, minus):
+    """Worst common mode of two nodes against vcm at the phi2 ends of the in-range accesses."""
+    times = [timeline.end_of_phi2(slot) for slot in slots]
+    times = [t for t in times if abs(differential(traces, t)) <= IN_RANGE]
+    cms = [(traces[plus].at(t) + traces[minus].at(t)) / 2 for t in times]
     return measure.worst_deviation_mv(cms, [traces["vcm"].at(t) for t in times])
+
+
+def trial_reads(trials=timeline.BITS):
+    return [timeline.trial_read_slot(timeline.BITS - 1 - trial) for trial in range(trials)]
+
+
+def output_cm_mv(traces, trials=timeline.BITS):
+    return worst_cm_mv(traces, trial_reads(trials), "outp", "outn")
+
+
+def input_cm_mv(traces, slots):
+    return worst_cm_mv(traces, slots, "xcol.inp", "xcol.inn")
 
 
 def scene_figures(traces, vdd):
@@ -285,28 +347,42 @@ def supply_mw(log, vdd):
     return -1000 * vdd * float(found[0])
 
 
+def memory_figures(traces, codes):
+    """Fixed-code reads: the code after a normal trial against the same code after an over-range one."""
+    reads = [differential(traces, timeline.end_of_phi2(slot)) for slot in trial_reads(len(codes))]
+    figures = {f"read{trial}_mv": 1000 * read for trial, read in enumerate(reads)}
+    figures["memory_lsb"] = measure.trial_memory_lsb(reads[1], reads[3], reads[0])
+    figures["output_cm_mv"] = output_cm_mv(traces, len(codes))
+    return figures
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "column"
-    if mode not in ("column", "trim", "power"):
+    if mode not in ("column", "trim", "memory", "power"):
         sys.exit(f"column bench: unknown mode {mode}")
     env = environment()
     folder = Path(env["dir"])
-    figures = {}
-    if mode != "power":
-        figures |= bus_figures(env, float(env["vdd"]), folder)
-    vdd, traces, seconds = run_column(env, mode, folder)
+    figures = {} if mode == "power" else bus_figures(env, float(env["vdd"]), folder)
+    level = figures.get("vcmtest_mv", 0) / 1000
+    codes = None
+    if mode == "memory":
+        code = min(max(round(figures["neutral_code"]), 0), 125)
+        codes = [code + 1, code, 127, code]
+    vdd, traces, seconds = run_column(env, mode, folder, level, codes)
     figures["run_minutes"] = seconds / 60
     if mode == "power":
         figures["power_mw"] = supply_mw(folder / "power.log", vdd)
+    elif mode == "memory":
+        figures |= memory_figures(traces, codes)
     else:
         code = trim_code(traces, vdd)
         figures |= {"trim_code": code, "trim_error_lsb": abs(code - figures["cptotal_lsb"]),
                     "output_cm_mv": output_cm_mv(traces)}
         if mode == "column":
             figures |= scene_figures(traces, vdd)
-            figures["input_cm_mv"] = input_cm_mv(traces, timeline.read_slot(LINES - timeline.ROWS) + 1)
+            figures["input_cm_mv"] = input_cm_mv(traces, range(timeline.FIRST_TRIAL, timeline.read_slot(LINES - timeline.ROWS) + 1))
         else:
-            figures["input_cm_mv"] = input_cm_mv(traces, timeline.DONE_SLOT)
+            figures["input_cm_mv"] = input_cm_mv(traces, range(timeline.FIRST_TRIAL, timeline.DONE_SLOT))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -4,6 +4,9 @@ import math
 
 FULL_SCALE = 0.6
 GAIN = 100.0 / 400.0
+CH = 400e-15
+ROWS = 16
+TEST_STEP = 0.150
 
 
 class MeasureError(Exception):
@@ -127,3 +130,28 @@ def code_from_levels(levels, vdd):
             raise MeasureError(f"code bit at {level:.3f} V is neither 0 nor 1")
         code = 2 * code + (level >= 0.8 * vdd)
     return code
+
+
+def trim_level(cg, lsb, ch=CH, rows=ROWS, step=TEST_STEP, gain=GAIN):
+    """VCMTEST above vcm for a search that rounds to the loss-neutral code.
+
+    The comparator compares the change of the differential output from the last integration of a
+    trial to its read with 4 (VCMTEST - vcm). At the loss-neutral code both outputs sit at
+    rows x step x gain x CH / (CH + Cg), with opposite signs, and one LSB of Cb moves the change by
+    rows^2 x step x gain x LSB / CH, so the level sits half of that above the neutral change.
+    """
+    cg, lsb, ch = (_finite(value, name) for value, name in ((cg, "Cg"), (lsb, "Cb LSB"), (ch, "CH")))
+    if not (0 <= cg < ch and 0 < lsb < ch):
+        raise MeasureError(f"Cg {cg:.3g} F and LSB {lsb:.3g} F do not fit CH {ch:.3g} F")
+    neutral = 2 * rows * step * gain * ch / (ch + cg)
+    half_step = rows * rows * step * gain * lsb / ch / 2
+    return (neutral + half_step) / 4
+
+
+def trial_memory_lsb(after_normal, after_over_range, next_code_up):
+    """Shift of a fixed-code read after an over-range trial, in LSB of the local slope."""
+    values = [_finite(value, "trial read") for value in (after_normal, after_over_range, next_code_up)]
+    slope = values[2] - values[0]
+    if slope <= 0:
+        raise MeasureError(f"the read does not grow with the code ({values[0]:.4f} V to {values[2]:.4f} V)")
+    return abs(values[1] - values[0]) / slope

@@ -2,9 +2,10 @@ Design review
 =============
 
 The column plan was reviewed twice before design work, each time by readers who had not written it
-and who worked concrete cases through the requirements and the plan. The table keeps each fault
-found, how the design answers it and which bench or run covers it. Where the cover is not built
-yet, the fault also stands in ``signoff/pending``.
+and who worked concrete cases through the requirements and the plan, and the first transistor
+column was reviewed once more from its runs (R9 to R18). The table keeps each fault found, how the
+design answers it and which bench or run covers it. Where the cover is not built yet, the fault
+also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +46,9 @@ yet, the fault also stands in ``signoff/pending``.
      - A search that clears a bit only on "above" truncates, and the two-strobe rule moves the
        threshold by the comparator offset.
      - costs neff margin
-     - VCMTEST sits half an output step (3.4 mV) above VCM + 300 mV, so the search rounds; the
+     - VCMTEST sits half an output step above the loss-neutral level, so the search rounds; the
        comparator swaps its inputs between strobes.
-     - ``trim`` over 8 mismatch samples; the logic bench is not built yet.
+     - ``trim`` over 8 mismatch samples; the logic bench runs offsets of both signs.
    * - R5
      - Nothing cleared the capacitors when TDI began, so the first reads carried the last trial.
      - breaks tdi
@@ -57,13 +58,14 @@ yet, the fault also stands in ``signoff/pending``.
      - Dropping test in the middle of a search left a partial code in use.
      - breaks neff after an aborted trim
      - The search runs in a working register; the code loads only when done rises.
-     - Logic bench with an aborted search (not built yet).
+     - The logic bench drops test in the middle of a search.
    * - R7
      - The first trial ran while the switched-capacitor CMFB was still settling, so its decision
        saw a common-mode error of about 1.4 LSB.
      - costs trim margin
-     - CMFB held during reset, one idle line before the first trial.
-     - ``column`` prints ``output_cm_mv`` at the first trial read.
+     - CMFB held during reset, one idle line before the first trial. The comparator no longer sees
+       the output common mode (R10).
+     - ``column`` prints ``output_cm_mv``, the worst of the seven trial reads.
    * - R8
      - About 700 PSP transistors over 120 us could take longer than a CI run allows.
      - costs CI time
@@ -81,14 +83,16 @@ yet, the fault also stands in ``signoff/pending``.
      - VCMTEST must follow the internal VCM, which the user cannot see; a supply error of 20 mV
        moves the trim by 1.3 LSB.
      - costs neff margin
-     - VCM comes out on a sense pin; VCMTEST is defined as 303.4 mV above that pin.
+     - VCM comes out on a sense pin; VCMTEST is defined against that pin.
      - ``column`` derives VCMTEST from the ``vcm`` pin.
    * - C3
      - The OTA offset is not cancelled by the comparator swap: the read adds about 1.5 Vos, so an
        offset of 6 mV moves the code by 0.66 LSB.
      - costs neff margin
-     - A second search with the test step reversed, comparing outn, averaged with the first.
-     - Not built: pending as ``trim_ota_offset``.
+     - The comparator compares the read with the output of the trial's last integration, which
+       carries the same signal with the opposite sign and nearly the same offset, so about
+       0.25 Vos reaches the decision.
+     - ``trim`` over 8 mismatch samples (the OTA's offset is drawn there too).
    * - C4
      - No configuration checks DRC and LVS of the drawn array, so a swap switch wired to the wrong
        bus would pass every row.
@@ -101,3 +105,73 @@ yet, the fault also stands in ``signoff/pending``.
      - breaks tdi for the user
      - The scene moves one row pitch in 17/16 of a line time.
      - ``column`` builds its moving scene from position and sampling time.
+   * - R9
+     - Every long transient stopped with 'timestep too small' at a phase edge: the solver stepped
+       onto a 0.3 ns tanh edge that set no breakpoint, and the rejected step did not recover.
+     - blocks every column row
+     - Phases are PWL sources whose corners are breakpoints; the bench lets ngspice exit and keeps
+       its whole output, and a stop fails the row.
+     - ``column`` at every corner, ``trim`` at 8 samples, ``memory`` at every corner, each with
+       ``run_minutes``.
+   * - R10
+     - The output common mode sat 45 to 56 mV low at the trial reads and 283 to 408 mV low in phi1
+       after over-range trials, and the comparison of outp alone read it as signal.
+     - breaks trim_error, trim_mismatch, neff
+     - In phi1 the first stage ran open loop and its outputs fought the output short; a switch now
+       shorts them in phi1. The comparator compares differential changes and never sees the
+       common mode.
+     - ``column`` prints ``output_cm_mv`` (row ``output_cm``); ``memory`` prints ``memory_lsb``
+       (row ``trial_memory``, 0.25 LSB).
+   * - R11
+     - The increment per access fell from 36 to 28 mV as the swing grew, and the loss was trimmed
+       into Cb.
+     - breaks trim_error, neff
+     - With the common mode held, the increments stay within 34 to 41 mV over a whole trial at
+       typical. The gain at full-scale swing is a corner figure.
+     - ``memory`` reads; ``gain_fs_db`` of ``loop`` is not built yet (pending).
+   * - R12
+     - Thresholds of both device types are about 0.47 V at slow_cold, so a transmission gate at
+       mid-rail nearly stops conducting and phi2 does not settle.
+     - breaks settling, neff, tdi at slow_cold
+     - Not fixed yet: a gate drive that conducts over the whole swing, from a headroom analysis.
+     - ``settle`` and ``column`` at slow_cold (pending).
+   * - R13
+     - A whole CI run needs about 250 core-minutes when every long run finishes.
+     - costs CI time
+     - Each long run prints its time; the scene is as long as the reads need.
+     - ``run_minutes`` of every long bench; the README records the CI run.
+   * - R14
+     - At slow_cold the PMOS pair's tail and the lowest output meet with no margin, and a triode
+       tail closes a positive common-mode path.
+     - breaks cm_phase_margin, settling at slow_cold
+     - Not fixed yet: input stage and VCM chosen together from a written headroom analysis.
+     - ``loop``, ``settle`` and ``column`` at slow_cold (pending).
+   * - R15
+     - The switched-capacitor CMFB leaves its replica's gate error undivided, a few mV, which the
+       old comparison read as 0.14 LSB per mV.
+     - breaks trim_error, trim_mismatch
+     - The comparator is blind to the output common mode.
+     - ``trim`` over 8 mismatch samples.
+   * - R16
+     - At the loss-neutral code the read is 600 mV x CH/(CH + Cg), not 600 mV, so a threshold at
+       606.8 mV lands 1.2 LSB high; Cx and Cg do not track over the cap corners.
+     - breaks trim_error
+     - VCMTEST includes the Cg gain, computed by the bench from the AC run of the array.
+       abs(Cx - Cg) is 0.65 LSB at typical (over the 0.5 LSB aim) until Cx is set from the
+       extraction.
+     - ``column`` prints ``cg_lsb``, ``cx_residue_lsb`` and ``vcmtest_mv`` beside
+       ``trim_error_lsb``.
+   * - R17
+     - Holding the CMFB node at its bias in a clear slot opens the loop and leaves C5 and C6 with
+       the error.
+     - breaks the common-mode limits and the trial memory
+     - No hold in trials; the phi1 short of the first-stage outputs keeps the loop closed and
+       balanced. Tying the outputs to vcm was tried and pulled vcm itself down (design notes).
+     - ``memory`` at every corner.
+   * - R18
+     - The noise bench took the island from the bus voltage noise and printed a reset term below
+       sqrt(2kT/CS).
+     - the noise row could pass a failing design
+     - The island comes from an AC run of the bus with the pixel at AC ground; the bench fails
+       when the reset term falls below the floor.
+     - ``noise`` at typical (``island_ff``, ``reset_floor_uv``) and its unit tests.

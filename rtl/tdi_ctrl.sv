@@ -4,6 +4,8 @@
 // eight clocks: 16 integration slots and one read slot a line, the capacitor pointer moving by one
 // each line, the polarity following the row parity. In test mode the same column runs a
 // successive-approximation search of the Cb code on capacitor 0, and loads the code only when done.
+// The comparator stores the output of the last integration of a trial and compares the read with it,
+// so neither the output common mode nor most of the OTA offset reaches the decision.
 
 module tdi_ctrl #(
   parameter int CAPS = 17,
@@ -27,6 +29,7 @@ module tdi_ctrl #(
   output logic [BITS-1:0] cb_enable,
   output logic            cmp_strobe,
   output logic            cmp_swap,
+  output logic            cmp_track,
   output logic            cmfb_hold,
   output logic            done,
   output logic            line_start,
@@ -103,6 +106,15 @@ module tdi_ctrl #(
   end
 
   assign cmp_strobe = strobe_fall ^ strobe_rise;
+
+  // The comparator lets go of the output at the start of the last clock of the trial's last
+  // integration, 26 ns before phi2 ends, and tracks again from the end of the read slot. Both
+  // moves fall on rising clock edges, where the bench guards the analog steps.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cmp_track <= 1'b1;
+    else if (mode == TRIAL && slot == 5'(TRIAL_SLOTS - 2) && cycle == 3'd6) cmp_track <= 1'b0;
+    else if (tick && !(mode == TRIAL && slot == 5'(TRIAL_SLOTS - 2) && test)) cmp_track <= 1'b1;
+  end
 
   // the comparator un-swaps its decision, so both strobes must read "above"
   wire above = first_above & dec;
@@ -263,9 +275,10 @@ module tdi_ctrl #(
           cb_enable   <= (next_mode == TEST_DONE) ? work_next : code;
         end
 
-        // slot 0 clears, slots 1 to 16 integrate rows 0 to 15, slot 17 reads
+        // slot 0 clears, slots 1 to 16 integrate rows 0 to 15, slot 17 reads.
+        // With load held high a trial runs at code_in, for characterisation.
         TRIAL: begin
-          cb_enable <= work_next;
+          cb_enable <= load ? code_in : work_next;
           if (next_slot == 5'd0) begin
             clear[0]    <= 1'b1;
             sel_norm[0] <= 1'b1;

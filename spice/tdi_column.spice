@@ -22,21 +22,21 @@ aadc [rst_n phi2 test load code_in6 code_in5 code_in4 code_in3 code_in2 code_in1
 alogic [d_clk d_rst_n d_phi2 d_test d_load d_code_in6 d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_dec]
 + [d_sn16 d_sn15 d_sn14 d_sn13 d_sn12 d_sn11 d_sn10 d_sn9 d_sn8 d_sn7 d_sn6 d_sn5
 + d_sn4 d_sn3 d_sn2 d_sn1 d_sn0 d_ss16 d_ss15 d_ss14 d_ss13 d_ss12 d_ss11 d_ss10
-+ d_ss9 d_ss8 d_ss7 d_ss6 d_ss5 d_ss4 d_ss3 d_ss2 d_ss1 d_ss0 d_cl16 d_cl15
++ d_ss9 d_ss8 d_ss7 d_ss6 d_ss5 d_ss4 d_ss3 d_ss2 d_ss1 d_ss0 d_tk d_cl16 d_cl15
 + d_cl14 d_cl13 d_cl12 d_cl11 d_cl10 d_cl9 d_cl8 d_cl7 d_cl6 d_cl5 d_cl4 d_cl3
 + d_cl2 d_cl1 d_cl0 d_st d_cr d_zs d_cb6 d_cb5 d_cb4 d_cb3 d_cb2 d_cb1
 + d_cb0 d_ce d_cs d_hd d_done d_line_start d_read_valid d_code6 d_code5 d_code4 d_code3 d_code2
 + d_code1 d_code0] tdi_logic
 adac [e_sn16 e_sn15 e_sn14 e_sn13 e_sn12 e_sn11 e_sn10 e_sn9 e_sn8 e_sn7 e_sn6 e_sn5
 + e_sn4 e_sn3 e_sn2 e_sn1 e_sn0 e_ss16 e_ss15 e_ss14 e_ss13 e_ss12 e_ss11 e_ss10
-+ e_ss9 e_ss8 e_ss7 e_ss6 e_ss5 e_ss4 e_ss3 e_ss2 e_ss1 e_ss0 e_cl16 e_cl15
++ e_ss9 e_ss8 e_ss7 e_ss6 e_ss5 e_ss4 e_ss3 e_ss2 e_ss1 e_ss0 e_tk e_cl16 e_cl15
 + e_cl14 e_cl13 e_cl12 e_cl11 e_cl10 e_cl9 e_cl8 e_cl7 e_cl6 e_cl5 e_cl4 e_cl3
 + e_cl2 e_cl1 e_cl0 e_st e_cr e_zs e_cb6 e_cb5 e_cb4 e_cb3 e_cb2 e_cb1
 + e_cb0 e_ce e_cs e_hd e_done e_line_start e_read_valid e_code6 e_code5 e_code4 e_code3 e_code2
 + e_code1 e_code0]
 + [l_sn16 l_sn15 l_sn14 l_sn13 l_sn12 l_sn11 l_sn10 l_sn9 l_sn8 l_sn7 l_sn6 l_sn5
 + l_sn4 l_sn3 l_sn2 l_sn1 l_sn0 l_ss16 l_ss15 l_ss14 l_ss13 l_ss12 l_ss11 l_ss10
-+ l_ss9 l_ss8 l_ss7 l_ss6 l_ss5 l_ss4 l_ss3 l_ss2 l_ss1 l_ss0 clr16 clr15
++ l_ss9 l_ss8 l_ss7 l_ss6 l_ss5 l_ss4 l_ss3 l_ss2 l_ss1 l_ss0 l_tk clr16 clr15
 + clr14 clr13 clr12 clr11 clr10 clr9 clr8 clr7 clr6 clr5 clr4 clr3
 + clr2 clr1 clr0 l_st l_cr l_zs l_cb6 l_cb5 l_cb4 l_cb3 l_cb2 l_cb1
 + l_cb0 l_ce l_cs l_hd done line_start read_valid code6 code5 code4 code3 code2
@@ -77,6 +77,7 @@ adelay_ss3 d_ss3 e_ss3 tdi_delay
 adelay_ss2 d_ss2 e_ss2 tdi_delay
 adelay_ss1 d_ss1 e_ss1 tdi_delay
 adelay_ss0 d_ss0 e_ss0 tdi_delay
+adelay_tk d_tk e_tk tdi_delay
 adelay_cl16 d_cl16 e_cl16 tdi_delay
 adelay_cl15 d_cl15 e_cl15 tdi_delay
 adelay_cl14 d_cl14 e_cl14 tdi_delay
@@ -166,7 +167,7 @@ xarr vdd vss inp inn outp outn
 xcb vdd vss inp inn outp outn vcm
 + en0 en_b0 en1 en_b1 en2 en_b2 en3 en_b3 en4 en_b4 en5 en_b5 en6 en_b6
 + p2 p2_b p1 cb_bank
-xcmp vdd vss outp vcmtest strobe swap swap_b dec comparator
+xcmp vdd vss outp outn vcmtest vcm track track_b strobe swap swap_b dec comparator
 
 * phase drivers
 xd_p1 vdd vss phi1 vdd p1 p1_b driver
@@ -222,7 +223,8 @@ xd_cb4 vdd vss phi2 l_cb4 en4 en_b4 driver
 xd_cb5 vdd vss phi2 l_cb5 en5 en_b5 driver
 xd_cb6 vdd vss phi2 l_cb6 en6 en_b6 driver
 
-* comparator strobes, inputs swapped between the two
+* comparator strobes, inputs swapped between the two, and its track of the output
 xd_strobe vdd vss vdd l_ce strobe strobe_b driver
 xd_swap vdd vss vdd l_cs swap swap_b driver
+xd_track vdd vss vdd l_tk track track_b driver
 .ends tdi_column

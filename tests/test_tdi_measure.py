@@ -152,3 +152,30 @@ def test_a_deck_that_reports_an_error_fails(tmp_path):
     bad.write_text("* bad\n.include nothere.spice\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     with pytest.raises(SystemExit):
         column.run_ngspice(bad, tmp_path / "bad.log")
+
+
+def test_trim_level_known_answers():
+    # no plate load: a 1.2 V neutral change plus half of 256 x 37.5 mV x 1.06/400, over 4
+    assert measure.trim_level(0.0, 1.06e-15) == pytest.approx((1.2 + 0.5 * 256 * 0.0375 * 1.06 / 400) / 4, rel=1e-9)
+    assert measure.trim_level(0.0, 1.06e-15) == pytest.approx(0.30318, abs=1e-5)
+    # 6 fF of plate load lowers the neutral change by 400/406
+    assert measure.trim_level(6e-15, 1.06e-15) == pytest.approx(0.29875, abs=1e-5)
+    # a larger LSB raises the level, a larger Cg lowers it
+    assert measure.trim_level(6e-15, 2e-15) > measure.trim_level(6e-15, 1e-15)
+    assert measure.trim_level(8e-15, 1e-15) < measure.trim_level(4e-15, 1e-15)
+
+
+@pytest.mark.parametrize("cg, lsb", [(float("nan"), 1e-15), (6e-15, 0.0), (-1e-15, 1e-15), (6e-15, "1f"), (500e-15, 1e-15)])
+def test_trim_level_refuses_garbage(cg, lsb):
+    with pytest.raises(measure.MeasureError):
+        measure.trim_level(cg, lsb)
+
+
+def test_trial_memory_in_lsb():
+    # 25 mV a code; the read after the over-range trial is 5 mV high, then 5 mV low
+    assert measure.trial_memory_lsb(1.180, 1.185, 1.205) == pytest.approx(0.2)
+    assert measure.trial_memory_lsb(1.180, 1.175, 1.205) == pytest.approx(0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.trial_memory_lsb(1.205, 1.185, 1.180)
+    with pytest.raises(measure.MeasureError):
+        measure.trial_memory_lsb(1.180, float("nan"), 1.205)

@@ -4,304 +4,695 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 0 -500 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} 0 -470 0 0 {name=p7 lab=vss}
-C {devices/ipin.sym} 0 -440 0 0 {name=p8 lab=vin}
-C {devices/ipin.sym} 0 -410 0 0 {name=p9 lab=vref}
-C {devices/ipin.sym} 0 -380 0 0 {name=p10 lab=clk}
-C {devices/ipin.sym} 0 -350 0 0 {name=p11 lab=swap}
-C {devices/ipin.sym} 0 -320 0 0 {name=p12 lab=swap_b}
-C {devices/opin.sym} 0 -290 0 0 {name=p13 lab=dec}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=MS1N
-l=0.13u
-w=2u
-ng=1
+C {sg13g2_pr/cap_cmim.sym} -1300 -330 2 0 {name=CSp1
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
 m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 220 -180 0 1 {name=l15 lab=vin}
-C {devices/lab_pin.sym} 180 -150 0 0 {name=l16 lab=swap_b}
-C {devices/lab_pin.sym} 220 -120 0 1 {name=l17 lab=pos}
-C {devices/lab_pin.sym} 220 -150 0 1 {name=l18 lab=vss}
-T {NMOS side, weak near 0.85 V} 230 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -20 0 0 {name=MS1P
-l=0.13u
-w=6u
-ng=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1240 -330 2 0 {name=CSp2
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
 m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=2.04p ps=12.68u pd=12.68u"}
-C {devices/lab_pin.sym} 220 10 0 1 {name=l21 lab=vin}
-C {devices/lab_pin.sym} 180 -20 0 0 {name=l22 lab=swap}
-C {devices/lab_pin.sym} 220 -50 0 1 {name=l23 lab=pos}
-C {devices/lab_pin.sym} 220 -20 0 1 {name=l24 lab=vdd}
-T {PMOS side carries the 0.8 V inputs} 230 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -150 0 0 {name=MS2N
-l=0.13u
-w=2u
-ng=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1120 -330 2 0 {name=CRp1
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
 m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 440 -180 0 1 {name=l27 lab=vref}
-C {devices/lab_pin.sym} 400 -150 0 0 {name=l28 lab=swap}
-C {devices/lab_pin.sym} 440 -120 0 1 {name=l29 lab=pos}
-C {devices/lab_pin.sym} 440 -150 0 1 {name=l30 lab=vss}
-T {NMOS side, weak near 0.85 V} 450 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -20 0 0 {name=MS2P
-l=0.13u
-w=6u
-ng=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1060 -330 2 0 {name=CRp2
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
 m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=2.04p ps=12.68u pd=12.68u"}
-C {devices/lab_pin.sym} 440 10 0 1 {name=l33 lab=vref}
-C {devices/lab_pin.sym} 400 -20 0 0 {name=l34 lab=swap_b}
-C {devices/lab_pin.sym} 440 -50 0 1 {name=l35 lab=pos}
-C {devices/lab_pin.sym} 440 -20 0 1 {name=l36 lab=vdd}
-T {PMOS side carries the 0.8 V inputs} 450 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -150 0 0 {name=MS3N
-l=0.13u
-w=2u
-ng=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1000 -330 2 0 {name=CRp3
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
 m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 660 -180 0 1 {name=l39 lab=vref}
-C {devices/lab_pin.sym} 620 -150 0 0 {name=l40 lab=swap_b}
-C {devices/lab_pin.sym} 660 -120 0 1 {name=l41 lab=neg}
-C {devices/lab_pin.sym} 660 -150 0 1 {name=l42 lab=vss}
-T {NMOS side, weak near 0.85 V} 670 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -20 0 0 {name=MS3P
-l=0.13u
-w=6u
-ng=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -940 -330 2 0 {name=CRp4
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
 m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=2.04p ps=12.68u pd=12.68u"}
-C {devices/lab_pin.sym} 660 10 0 1 {name=l45 lab=vref}
-C {devices/lab_pin.sym} 620 -20 0 0 {name=l46 lab=swap}
-C {devices/lab_pin.sym} 660 -50 0 1 {name=l47 lab=neg}
-C {devices/lab_pin.sym} 660 -20 0 1 {name=l48 lab=vdd}
-T {PMOS side carries the 0.8 V inputs} 670 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -150 0 0 {name=MS4N
+spiceprefix=X}
+C {devices/ipin.sym} -1400 -360 0 0 {name=p1 lab=outp}
+N -1400 -360 -1300 -360 {}
+N -1300 -360 -1240 -360 {}
+N -1120 -360 -1060 -360 {}
+N -1060 -360 -1000 -360 {}
+N -1000 -360 -940 -360 {}
+N -940 -360 -880 -360 {}
+N -880 -360 -880 -490 {}
+C {devices/lab_wire.sym} -880 -360 0 0 {name=w1 sig_type=std_logic lab=rdp}
+N -1300 -300 -1240 -300 {}
+N -1240 -300 -1120 -300 {}
+N -1120 -300 -1060 -300 {}
+N -1060 -300 -1000 -300 {}
+N -1000 -300 -940 -300 {}
+N -940 -300 -780 -300 {}
+N -780 -300 -520 -300 {}
+N -520 -300 -400 -300 {}
+C {devices/lab_wire.sym} -700 -300 0 0 {name=w2 sig_type=std_logic lab=np}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -270 0 0 {name=MRp
 l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 880 -180 0 1 {name=l51 lab=vin}
-C {devices/lab_pin.sym} 840 -150 0 0 {name=l52 lab=swap}
-C {devices/lab_pin.sym} 880 -120 0 1 {name=l53 lab=neg}
-C {devices/lab_pin.sym} 880 -150 0 1 {name=l54 lab=vss}
-T {NMOS side, weak near 0.85 V} 890 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -20 0 0 {name=MS4P
-l=0.13u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=2.04p ps=12.68u pd=12.68u"}
-C {devices/lab_pin.sym} 880 10 0 1 {name=l57 lab=vin}
-C {devices/lab_pin.sym} 840 -20 0 0 {name=l58 lab=swap_b}
-C {devices/lab_pin.sym} 880 -50 0 1 {name=l59 lab=neg}
-C {devices/lab_pin.sym} 880 -20 0 1 {name=l60 lab=vdd}
-T {PMOS side carries the 0.8 V inputs} 890 20 0 0 0.15 0.15 {}
-T {swap = 0: pos = vin, neg = vref. swap = 1: pos = vref, neg = vin} 200 -260 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 1550 -450 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1510 -450 0 0 {name=l64 lab=clk}
-C {devices/lab_pin.sym} 1590 -450 0 1 {name=l65 lab=clk_d}
-T {local clock for the tail and the four resets} 1520 -400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=M0
-l=1u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} 520 470 0 1 {name=l68 lab=tail}
-C {devices/lab_pin.sym} 480 500 0 0 {name=l69 lab=clk_d}
-C {devices/lab_pin.sym} 520 530 0 1 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 520 500 0 1 {name=l71 lab=vss}
-T {weak tail: low overdrive on M1, M2 for gain, less kickback} 530 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 350 0 0 {name=M1
-l=2u
-w=48u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=10.92p ad=9.12p ps=63.64u pd=51.04u"}
-C {devices/lab_pin.sym} 320 320 0 1 {name=l74 lab=drain_p}
-C {devices/lab_pin.sym} 280 350 0 0 {name=l75 lab=pos}
-C {devices/lab_pin.sym} 320 380 0 1 {name=l76 lab=tail}
-C {devices/lab_pin.sym} 320 350 0 1 {name=l77 lab=vss}
-T {96 um2: 0.56 mV sigma for the pair} 330 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 350 0 0 {name=M2
-l=2u
-w=48u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=10.92p ad=9.12p ps=63.64u pd=51.04u"}
-C {devices/lab_pin.sym} 720 320 0 1 {name=l80 lab=drain_n}
-C {devices/lab_pin.sym} 680 350 0 0 {name=l81 lab=neg}
-C {devices/lab_pin.sym} 720 380 0 1 {name=l82 lab=tail}
-C {devices/lab_pin.sym} 720 350 0 1 {name=l83 lab=vss}
-T {own instance, independent mismatch draw} 730 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M3
-l=0.5u
-w=8u
+C {devices/lab_pin.sym} -820 -270 0 0 {name=l1 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} -780 -270 0 1 {name=l2 sig_type=std_logic lab=vss}
+N -780 -240 -780 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -520 0 0 {name=MTp1N
+l=0.13u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=2.72p ps=16.68u pd=16.68u"}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l86 lab=latch_n}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l87 lab=latch_p}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l88 lab=drain_p}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l89 lab=vss}
-T {4 um2, own instance} 330 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M4
-l=0.5u
-w=8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -920 -520 0 1 {name=MTp1P
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+N -980 -550 -940 -550 {}
+N -980 -490 -940 -490 {}
+C {devices/lab_pin.sym} -980 -550 0 0 {name=l3 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -1020 -520 0 0 {name=l4 sig_type=std_logic lab=td}
+C {devices/lab_pin.sym} -900 -520 0 1 {name=l5 sig_type=std_logic lab=td_b}
+C {devices/lab_pin.sym} -980 -520 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -940 -520 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -520 0 0 {name=MTp2N
+l=0.13u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=2.72p ps=16.68u pd=16.68u"}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l92 lab=latch_p}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l93 lab=latch_n}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l94 lab=drain_n}
-C {devices/lab_pin.sym} 720 200 0 1 {name=l95 lab=vss}
-T {4 um2, own instance} 730 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 60 0 0 {name=M5
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -720 -520 0 1 {name=MTp2P
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+N -780 -550 -740 -550 {}
+N -780 -490 -740 -490 {}
+C {devices/lab_pin.sym} -780 -550 0 0 {name=l8 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -820 -520 0 0 {name=l9 sig_type=std_logic lab=td_b}
+C {devices/lab_pin.sym} -700 -520 0 1 {name=l10 sig_type=std_logic lab=td}
+C {devices/lab_pin.sym} -780 -520 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -740 -520 0 0 {name=l12 sig_type=std_logic lab=vdd}
+N -980 -490 -940 -490 {}
+N -940 -490 -880 -490 {}
+N -880 -490 -780 -490 {}
+N -780 -490 -740 -490 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 -270 0 0 {name=MSp1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 -270 0 0 {name=MSp2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} -560 -270 0 0 {name=l13 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} -440 -270 0 0 {name=l14 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} -520 -270 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -400 -270 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1300 330 0 0 {name=CSn1
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1240 330 0 0 {name=CSn2
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1120 330 0 0 {name=CRn1
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1060 330 0 0 {name=CRn2
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1000 330 0 0 {name=CRn3
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -940 330 0 0 {name=CRn4
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
+m=1
+spiceprefix=X}
+C {devices/ipin.sym} -1400 360 0 0 {name=p2 lab=outn}
+N -1400 360 -1300 360 {}
+N -1300 360 -1240 360 {}
+N -1120 360 -1060 360 {}
+N -1060 360 -1000 360 {}
+N -1000 360 -940 360 {}
+N -940 360 -880 360 {}
+N -880 360 -880 490 {}
+C {devices/lab_wire.sym} -880 360 0 0 {name=w3 sig_type=std_logic lab=rdn}
+N -1300 300 -1240 300 {}
+N -1240 300 -1120 300 {}
+N -1120 300 -1060 300 {}
+N -1060 300 -1000 300 {}
+N -1000 300 -940 300 {}
+N -940 300 -780 300 {}
+N -780 300 -520 300 {}
+N -520 300 -400 300 {}
+C {devices/lab_wire.sym} -700 300 0 0 {name=w4 sig_type=std_logic lab=nn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 270 2 1 {name=MRn
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} -820 270 0 0 {name=l17 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} -780 270 0 1 {name=l18 sig_type=std_logic lab=vss}
+N -780 240 -780 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 520 2 1 {name=MTn1N
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -920 520 2 0 {name=MTn1P
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+N -980 550 -940 550 {}
+N -980 490 -940 490 {}
+C {devices/lab_pin.sym} -980 550 0 0 {name=l19 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -1020 520 0 0 {name=l20 sig_type=std_logic lab=td}
+C {devices/lab_pin.sym} -900 520 0 1 {name=l21 sig_type=std_logic lab=td_b}
+C {devices/lab_pin.sym} -980 520 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -940 520 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 520 2 1 {name=MTn2N
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -720 520 2 0 {name=MTn2P
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+N -780 550 -740 550 {}
+N -780 490 -740 490 {}
+C {devices/lab_pin.sym} -780 550 0 0 {name=l24 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -820 520 0 0 {name=l25 sig_type=std_logic lab=td_b}
+C {devices/lab_pin.sym} -700 520 0 1 {name=l26 sig_type=std_logic lab=td}
+C {devices/lab_pin.sym} -780 520 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -740 520 0 0 {name=l28 sig_type=std_logic lab=vdd}
+N -980 490 -940 490 {}
+N -940 490 -880 490 {}
+N -880 490 -780 490 {}
+N -780 490 -740 490 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 270 2 1 {name=MSn1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 270 2 1 {name=MSn2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} -560 270 0 0 {name=l29 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} -440 270 0 0 {name=l30 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} -520 270 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -400 270 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {Cs 2 units a side, 89 fF: keeps the load on outp and outn under 100 fF} -1320 -490 0 0 0.15 0.15 {}
+T {Cr 4 units a side, twice Cs: threshold at 4 (vref - vcm)} -1320 -470 0 0 0.15 0.15 {}
+T {top plates on np and nn, bottom plates driven} -1320 -450 0 0 0.15 0.15 {}
+T {TGs 4/0.13: vcm sits in the dead zone of both types at slow_cold} -1000 -640 0 0 0.15 0.15 {}
+T {reset 1/0.13: little charge, equal on both sides} -760 -250 0 0 0.15 0.15 {}
+T {swap 1/0.13 NMOS only: nodes stay within 0.1 to 0.6 V} -580 -350 0 0 0.15 0.15 {}
+N -520 -240 -520 -60 {}
+N -520 -60 -400 -60 {}
+N -400 -60 -300 -60 {}
+C {devices/lab_wire.sym} -520 -240 0 0 {name=w5 sig_type=std_logic lab=gp}
+N -400 240 -400 -60 {}
+N -400 -240 -340 -240 {}
+N -340 -240 -340 60 {}
+N -340 60 -300 60 {}
+C {devices/lab_wire.sym} -400 -240 0 0 {name=w6 sig_type=std_logic lab=gn}
+N -520 240 -520 60 {}
+N -520 60 -340 60 {}
+C {sg13g2_pr/rhigh.sym} -950 -190 0 0 {name=R1
+w=0.5e-6
+l=100e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rhigh.sym} -950 -110 0 0 {name=R2
+w=0.5e-6
+l=100e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rhigh.sym} -950 -40 0 0 {name=R3
+w=0.5e-6
+l=100e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rhigh.sym} -950 40 0 0 {name=R4
+w=0.5e-6
+l=100e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N -950 -160 -950 -140 {}
+N -950 -80 -950 -70 {}
+N -950 -10 -950 0 {}
+N -950 0 -950 10 {}
+C {devices/lab_pin.sym} -950 -220 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -950 70 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -860 30 0 0 {name=CB
+model=cap_cmim
+w=5.4e-6
+l=5.4e-6
+m=4
+spiceprefix=X}
+N -950 0 -860 0 {}
+N -860 0 -780 0 {}
+C {devices/lab_wire.sym} -950 0 0 0 {name=w7 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} -860 60 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {bias = vdd / 4 at 1 uA: the preamp pair needs its gates low,} -1160 110 0 0 0.15 0.15 {}
+T {and np, nn stay 0.1 V clear of vss after the reference flip} -1160 130 0 0 0.15 0.15 {}
+N -300 -60 -240 -60 {}
+N -240 -60 -240 -270 {}
+N -300 60 -260 60 {}
+N -240 -270 -120 -270 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -270 0 0 {name=MA1
+l=1u
+w=24u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=6.36p ad=4.56p ps=38.12u pd=25.52u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -270 0 1 {name=MA2
+l=1u
+w=24u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=6.36p ad=4.56p ps=38.12u pd=25.52u"}
+C {devices/lab_pin.sym} -80 -270 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -270 0 0 {name=l37 sig_type=std_logic lab=vdd}
+N 120 -270 140 -270 {}
+C {devices/lab_pin.sym} 140 -270 0 1 {name=l38 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -260 60 0 1 {name=l39 sig_type=std_logic lab=gn}
+N -80 -300 0 -300 {}
+N 0 -300 80 -300 {}
+C {devices/lab_wire.sym} -80 -300 0 0 {name=w8 sig_type=std_logic lab=ptail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -370 0 1 {name=MA0
+l=1u
+w=12u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.88p ad=2.88p ps=17.44u pd=17.44u"}
+C {devices/lab_pin.sym} 0 -370 0 0 {name=l40 sig_type=std_logic lab=vdd}
+N 0 -340 0 -300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -370 0 0 {name=MB
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {devices/lab_pin.sym} 200 -370 0 1 {name=l41 sig_type=std_logic lab=vdd}
+N 40 -370 160 -370 {}
+C {devices/lab_wire.sym} 40 -370 0 0 {name=w9 sig_type=std_logic lab=pbias}
+N 160 -370 160 -340 {}
+N 160 -340 200 -340 {}
+C {sg13g2_pr/rhigh.sym} 200 -310 0 0 {name=RB
+w=0.5e-6
+l=54e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 200 -340 200 -340 {}
+N 200 -280 200 200 {}
+N -260 -420 0 -420 {}
+N 0 -420 200 -420 {}
+N 0 -400 0 -420 {}
+N 200 -400 200 -420 {}
+C {sg13g2_pr/rhigh.sym} -80 -180 0 0 {name=RL1
+w=2e-6
+l=65e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rhigh.sym} 80 -180 0 0 {name=RL2
+w=2e-6
+l=65e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N -80 -240 -80 -225 {}
+N -80 -225 -80 -210 {}
+N 80 -240 80 -225 {}
+N 80 -225 80 -210 {}
+N -80 -150 -80 200 {}
+N 80 -150 80 200 {}
+N -260 200 -80 200 {}
+N -80 200 80 200 {}
+N 80 200 200 200 {}
+C {devices/lab_pin.sym} -260 -420 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -260 200 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {MA1, MA2 24/1: 0.6 mV VT sigma for the pair,} -420 -560 0 0 0.15 0.15 {}
+T {gate area near the optimum against the 270 fF node} -420 -540 0 0 0.15 0.15 {}
+T {MA0 3 x 4/1, MB 4/1: tail 3 times the reference, 12 uA at typ} -420 -520 0 0 0.15 0.15 {}
+T {RB 0.5/54: (vdd - VSG) / RB, starts with the supply} -420 -500 0 0 0.15 0.15 {}
+T {RL 2/65: 45 kOhm, gain 5, 1.3 ns at the latch input;} -420 -480 0 0 0.15 0.15 {}
+T {wide for 0.4 % mismatch, and RL / RB fixes the output level} -420 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 0 {name=MT
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
+C {devices/lab_pin.sym} 760 -360 0 0 {name=l44 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 800 -360 0 1 {name=l45 sig_type=std_logic lab=vdd}
+N 800 -390 800 -420 {}
+N 1100 -420 800 -420 {}
+C {devices/lab_pin.sym} 1100 -420 0 0 {name=l46 sig_type=std_logic lab=vdd}
+N 800 -330 800 -200 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -170 0 0 {name=M1
 l=0.5u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=2.72p ps=16.68u pd=16.68u"}
-C {devices/lab_pin.sym} 320 90 0 1 {name=l98 lab=latch_n}
-C {devices/lab_pin.sym} 280 60 0 0 {name=l99 lab=latch_p}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l100 lab=vdd}
-C {devices/lab_pin.sym} 320 60 0 1 {name=l101 lab=vdd}
-T {4 um2, own instance} 330 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 60 0 0 {name=M6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -170 0 1 {name=M2
 l=0.5u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=2.72p ps=16.68u pd=16.68u"}
-C {devices/lab_pin.sym} 720 90 0 1 {name=l104 lab=latch_p}
-C {devices/lab_pin.sym} 680 60 0 0 {name=l105 lab=latch_n}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l106 lab=vdd}
-C {devices/lab_pin.sym} 720 60 0 1 {name=l107 lab=vdd}
-T {4 um2, own instance} 730 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 60 0 0 {name=M7
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
+N 720 -200 800 -200 {}
+N 800 -200 880 -200 {}
+C {devices/lab_wire.sym} 720 -200 0 0 {name=w10 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 720 -170 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -170 0 0 {name=l48 sig_type=std_logic lab=vdd}
+N -80 -225 -140 -225 {}
+N -140 -225 -140 160 {}
+N -140 160 660 160 {}
+N 660 160 660 -170 {}
+N 660 -170 680 -170 {}
+C {devices/lab_wire.sym} -140 -225 0 0 {name=w11 sig_type=std_logic lab=ap}
+N 80 -225 940 -225 {}
+N 940 -225 940 -170 {}
+N 940 -170 920 -170 {}
+C {devices/lab_wire.sym} 940 -225 0 0 {name=w12 sig_type=std_logic lab=an}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -90 0 0 {name=M3
+l=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -90 0 1 {name=M4
+l=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
+N 720 -140 720 -130 {}
+N 720 -130 720 -120 {}
+C {devices/lab_wire.sym} 720 -140 0 0 {name=w13 sig_type=std_logic lab=dp}
+N 880 -140 880 -130 {}
+N 880 -130 880 -120 {}
+C {devices/lab_wire.sym} 880 -140 0 0 {name=w14 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 720 -90 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -90 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M5
+l=1u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 1 {name=M6
+l=1u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
+N 720 -60 720 -50 {}
+N 720 -50 720 -30 {}
+N 880 -60 880 -40 {}
+N 880 -40 880 -30 {}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l52 sig_type=std_logic lab=vss}
+N 720 30 720 80 {}
+N 720 80 800 80 {}
+N 800 80 880 80 {}
+N 880 80 880 30 {}
+N 800 80 800 200 {}
+N 200 200 800 200 {}
+N 720 -50 920 -50 {}
+N 920 -90 920 -90 {}
+N 920 -90 920 -50 {}
+N 920 -50 920 0 {}
+N 920 0 920 0 {}
+N 880 -40 680 -40 {}
+N 680 -90 680 -90 {}
+N 680 -90 680 -40 {}
+N 680 -40 680 0 {}
+N 680 0 680 0 {}
+C {devices/lab_wire.sym} 720 -50 0 0 {name=w15 sig_type=std_logic lab=xp}
+C {devices/lab_wire.sym} 880 -40 0 0 {name=w16 sig_type=std_logic lab=xn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=MR1
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 170 90 0 1 {name=l110 lab=latch_n}
-C {devices/lab_pin.sym} 130 60 0 0 {name=l111 lab=clk_d}
-C {devices/lab_pin.sym} 170 30 0 1 {name=l112 lab=vdd}
-C {devices/lab_pin.sym} 170 60 0 1 {name=l113 lab=vdd}
-T {reset} 180 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 60 0 0 {name=M8
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -30 0 0 {name=MR3
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 870 90 0 1 {name=l116 lab=latch_p}
-C {devices/lab_pin.sym} 830 60 0 0 {name=l117 lab=clk_d}
-C {devices/lab_pin.sym} 870 30 0 1 {name=l118 lab=vdd}
-C {devices/lab_pin.sym} 870 60 0 1 {name=l119 lab=vdd}
-T {reset} 880 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 250 0 0 {name=M9
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+N 720 -130 500 -130 {}
+N 720 -60 420 -60 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -100 0 1 {name=MR2
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 170 280 0 1 {name=l122 lab=drain_p}
-C {devices/lab_pin.sym} 130 250 0 0 {name=l123 lab=clk_d}
-C {devices/lab_pin.sym} 170 220 0 1 {name=l124 lab=vdd}
-C {devices/lab_pin.sym} 170 250 0 1 {name=l125 lab=vdd}
-T {reset} 180 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 250 0 0 {name=M10
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -30 0 1 {name=MR4
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 870 280 0 1 {name=l128 lab=drain_n}
-C {devices/lab_pin.sym} 830 250 0 0 {name=l129 lab=clk_d}
-C {devices/lab_pin.sym} 870 220 0 1 {name=l130 lab=vdd}
-C {devices/lab_pin.sym} 870 250 0 1 {name=l131 lab=vdd}
-T {reset} 880 290 0 0 0.15 0.15 {}
-T {latch_p stays high when pos > neg} 150 -80 0 0 0.2 0.2 {}
-T {vin and vref need similar source impedance. The pair kicks both inputs by about 0.1 V at 5 kOhm,} 150 600 0 0 0.2 0.2 {}
-T {and an imbalance turns that into a differential error that the swapped strobe does not cancel.} 150 625 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l137 lab=latch_n}
-C {devices/lab_pin.sym} 1140 0 0 1 {name=l138 lab=hit_p}
-T {equal load on both latch nodes} 1070 50 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 150 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1060 150 0 0 {name=l141 lab=latch_p}
-C {devices/lab_pin.sym} 1140 150 0 1 {name=l142 lab=hit_n}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1300 -60 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1240 -80 0 0 {name=l144 lab=hit_p}
-C {devices/lab_pin.sym} 1240 -40 0 0 {name=l145 lab=swap_b}
-C {devices/lab_pin.sym} 1360 -60 0 1 {name=l146 lab=set_p}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1300 60 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1240 40 0 0 {name=l148 lab=hit_n}
-C {devices/lab_pin.sym} 1240 80 0 0 {name=l149 lab=swap}
-C {devices/lab_pin.sym} 1360 60 0 1 {name=l150 lab=set_n}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1300 200 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1240 180 0 0 {name=l152 lab=hit_n}
-C {devices/lab_pin.sym} 1240 220 0 0 {name=l153 lab=swap_b}
-C {devices/lab_pin.sym} 1360 200 0 1 {name=l154 lab=reset_n}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1300 320 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1240 300 0 0 {name=l156 lab=hit_p}
-C {devices/lab_pin.sym} 1240 340 0 0 {name=l157 lab=swap}
-C {devices/lab_pin.sym} 1360 320 0 1 {name=l158 lab=reset_p}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1550 0 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1490 -40 0 0 {name=l160 lab=set_p}
-C {devices/lab_pin.sym} 1490 0 0 0 {name=l161 lab=set_n}
-C {devices/lab_pin.sym} 1490 40 0 0 {name=l162 lab=hold_b}
-C {devices/lab_pin.sym} 1610 0 0 1 {name=l163 lab=hold}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1550 250 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1490 210 0 0 {name=l165 lab=reset_n}
-C {devices/lab_pin.sym} 1490 250 0 0 {name=l166 lab=reset_p}
-C {devices/lab_pin.sym} 1490 290 0 0 {name=l167 lab=hold}
-C {devices/lab_pin.sym} 1610 250 0 1 {name=l168 lab=hold_b}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1750 250 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 1710 250 0 0 {name=l170 lab=hold_b}
-C {devices/lab_pin.sym} 1790 250 0 1 {name=l171 lab=dec}
-T {Both latch nodes sit high in reset, so every NAND2 gives 1 and the SR latch holds,} 1100 -200 0 0 0.2 0.2 {}
-T {whatever swap and swap_b do while clk is low. The latch stores the un-swapped result.} 1100 -175 0 0 0.2 0.2 {}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+N 880 -130 1100 -130 {}
+N 880 -60 1180 -60 {}
+C {devices/lab_pin.sym} 460 -100 0 0 {name=l53 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 500 -70 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 -100 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 -30 0 0 {name=l56 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -100 0 1 {name=l59 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 1100 -70 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 -100 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l62 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 -30 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {M1, M2 8/0.5: 1.6 mV pair sigma, 0.3 mV at the preamp input} 620 -560 0 0 0.15 0.15 {}
+T {M3 to M6 4 um2 each: their mismatch reaches the input divided by the preamp gain only} 620 -540 0 0 0.15 0.15 {}
+T {MT 8/0.13: tail switch, off while clk is low} 620 -520 0 0 0.15 0.15 {}
+T {resets 1/0.13: pull dp, dn, xp, xn to vss while clk is low} 960 100 0 0 0.15 0.15 {}
+C {devices/ipin.sym} 540 -700 0 0 {name=p3 lab=clk}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 640 -700 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+N 540 -700 600 -700 {}
+N 680 -700 760 -700 {}
+C {devices/lab_pin.sym} 760 -700 0 1 {name=l65 sig_type=std_logic lab=clk_b}
+T {the latch resets while clk is low; the SR latch holds dec} 540 -760 0 0 0.15 0.15 {}
+C {devices/ipin.sym} -600 -900 0 0 {name=p4 lab=track_b}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -500 -900 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
+N -600 -900 -540 -900 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -380 -900 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
+N -460 -900 -440 -900 {}
+N -440 -900 -420 -900 {}
+C {devices/lab_pin.sym} -440 -900 0 0 {name=l66 sig_type=std_logic lab=td_b}
+N -340 -900 -300 -900 {}
+C {devices/lab_pin.sym} -300 -900 0 1 {name=l67 sig_type=std_logic lab=td}
+T {flip 0.5 ns after the reset switches open, so the flip is not lost} -560 -950 0 0 0.15 0.15 {}
+C {devices/ipin.sym} -600 -1000 0 0 {name=p5 lab=track}
+N -600 -1000 -540 -1000 {}
+C {devices/lab_pin.sym} -540 -1000 0 1 {name=l68 sig_type=std_logic lab=track}
+C {devices/iopin.sym} -1400 -1000 0 0 {name=p6 lab=vdd}
+N -1400 -1000 -1340 -1000 {}
+C {devices/lab_pin.sym} -1340 -1000 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/iopin.sym} -1400 -960 0 0 {name=p7 lab=vss}
+N -1400 -960 -1340 -960 {}
+C {devices/lab_pin.sym} -1340 -960 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/ipin.sym} -1400 -920 0 0 {name=p8 lab=vref}
+N -1400 -920 -1340 -920 {}
+C {devices/lab_pin.sym} -1340 -920 0 1 {name=l71 sig_type=std_logic lab=vref}
+C {devices/ipin.sym} -1400 -880 0 0 {name=p9 lab=vcm}
+N -1400 -880 -1340 -880 {}
+C {devices/lab_pin.sym} -1340 -880 0 1 {name=l72 sig_type=std_logic lab=vcm}
+C {devices/ipin.sym} -1400 -840 0 0 {name=p10 lab=swap}
+N -1400 -840 -1340 -840 {}
+C {devices/lab_pin.sym} -1340 -840 0 1 {name=l73 sig_type=std_logic lab=swap}
+C {devices/ipin.sym} -1400 -800 0 0 {name=p11 lab=swap_b}
+N -1400 -800 -1340 -800 {}
+C {devices/lab_pin.sym} -1340 -800 0 1 {name=l74 sig_type=std_logic lab=swap_b}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1400 -100 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1400 100 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
+N 1320 -100 1360 -100 {}
+C {devices/lab_pin.sym} 1320 -100 0 0 {name=l75 sig_type=std_logic lab=xp}
+N 1320 100 1360 100 {}
+C {devices/lab_pin.sym} 1320 100 0 0 {name=l76 sig_type=std_logic lab=xn}
+T {buffers give xp and xn equal loads} 1340 150 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1600 -240 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1600 -80 0 0 {name=x18 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1600 80 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1600 240 0 0 {name=x20 VDD=vdd VSS=vss prefix=sg13g2_}
+N 1440 -100 1480 -100 {}
+C {devices/lab_wire.sym} 1440 -100 0 0 {name=w17 sig_type=std_logic lab=hit_a}
+N 1540 -260 1480 -260 {}
+N 1480 -260 1480 -100 {}
+N 1480 -100 1480 220 {}
+N 1480 220 1540 220 {}
+N 1440 100 1500 100 {}
+C {devices/lab_wire.sym} 1440 100 0 0 {name=w18 sig_type=std_logic lab=hit_b}
+N 1540 -100 1500 -100 {}
+N 1500 -100 1500 60 {}
+N 1500 60 1500 100 {}
+N 1500 60 1540 60 {}
+C {devices/lab_pin.sym} 1540 -220 0 0 {name=l77 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 1540 -60 0 0 {name=l78 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 1540 100 0 0 {name=l79 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 1540 260 0 0 {name=l80 sig_type=std_logic lab=swap}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1850 -160 0 0 {name=x21 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1850 160 0 0 {name=x22 VDD=vdd VSS=vss prefix=sg13g2_}
+N 1660 -240 1720 -240 {}
+N 1720 -240 1720 -200 {}
+N 1720 -200 1790 -200 {}
+N 1660 -80 1740 -80 {}
+N 1740 -80 1740 -160 {}
+N 1740 -160 1790 -160 {}
+N 1660 80 1740 80 {}
+N 1740 80 1740 120 {}
+N 1740 120 1790 120 {}
+N 1660 240 1720 240 {}
+N 1720 240 1720 160 {}
+N 1720 160 1790 160 {}
+N 1910 -160 1940 -160 {}
+N 1940 -160 1940 -20 {}
+C {devices/lab_wire.sym} 1910 -160 0 0 {name=w19 sig_type=std_logic lab=hold}
+N 1940 -20 1770 -20 {}
+N 1770 -20 1770 200 {}
+N 1770 200 1790 200 {}
+N 1910 160 1960 160 {}
+N 1960 160 1960 20 {}
+C {devices/lab_wire.sym} 1910 160 0 0 {name=w20 sig_type=std_logic lab=hold_b}
+N 1960 20 1760 20 {}
+N 1760 20 1760 -120 {}
+N 1760 -120 1790 -120 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2050 160 0 0 {name=x23 VDD=vdd VSS=vss prefix=sg13g2_}
+N 1960 160 2010 160 {}
+C {devices/opin.sym} 2150 160 0 0 {name=p12 lab=dec}
+N 2090 160 2150 160 {}
+T {xp high: np above nn with swap low. The NAND2s un-swap,} 1540 -360 0 0 0.15 0.15 {}
+T {and both latch nodes low in reset leave the SR latch holding} 1540 -340 0 0 0.15 0.15 {}

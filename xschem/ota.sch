@@ -352,6 +352,19 @@ C {sg13g2_pr/rppd.sym} 1400 1420 0 0 {name=R2 w=1.0e-6 l=3.0e-6 model=rppd body=
 C {devices/lab_pin.sym} 1400 1390 0 0 {name=l194 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 1400 1450 0 0 {name=l195 sig_type=std_logic lab=zero_n}
 T {Rz 850 Ohm, zero into the LHP} 1340 1465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 120 1570 0 0 {name=l196 sig_type=std_logic lab=mid_p}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=l197 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 120 1630 0 0 {name=l198 sig_type=std_logic lab=mid_n}
+C {devices/lab_pin.sym} 120 1600 0 0 {name=l199 sig_type=std_logic lab=vss}
+T {shorts the first-stage outputs in phi1, so the output stage stays balanced against the output short} 40 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1600 0 0 {name=M53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
+C {devices/lab_pin.sym} 380 1630 0 0 {name=l200 sig_type=std_logic lab=mid_p}
+C {devices/lab_pin.sym} 340 1600 0 0 {name=l201 sig_type=std_logic lab=phi1_b}
+C {devices/lab_pin.sym} 380 1570 0 0 {name=l202 sig_type=std_logic lab=mid_n}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l203 sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} 100 1860 0 0 {name=p0 lab=vdd}
 C {devices/iopin.sym} 220 1860 0 0 {name=p1 lab=vss}
 C {devices/ipin.sym} 340 1860 0 0 {name=p2 lab=inp}

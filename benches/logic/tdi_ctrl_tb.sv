@@ -12,7 +12,7 @@ module tdi_ctrl_tb;
   logic [6:0] code_in = '0;
 
   logic [16:0] sel_norm, sel_swap, clear;
-  logic        samp_straight, samp_cross, samp_zero, cmp_strobe, cmp_swap, cmfb_hold;
+  logic        samp_straight, samp_cross, samp_zero, cmp_strobe, cmp_swap, cmp_track, cmfb_hold;
   logic        done, line_start, read_valid;
   logic [6:0]  cb_enable, code;
 
@@ -38,6 +38,7 @@ module tdi_ctrl_tb;
   real offset_mv = 0.0;
   always @(posedge cmp_strobe) begin
     real above_mv;
+    if (cmp_track) fail("comparator strobed while it tracks the output");
     above_mv = (cb_enable - target_lsb) * LSB_MV - 3.4;
     // the comparator sees the offset with the opposite sign once its inputs are swapped
     dec <= (above_mv + (cmp_swap ? -offset_mv : offset_mv)) > 0.0;
@@ -93,7 +94,7 @@ module tdi_ctrl_tb;
     #1000 rst_n = 1'b1;
     @(posedge line_start);
     foreach (sel_norm[k]) if ($isunknown(sel_norm[k]) || $isunknown(sel_swap[k]) || $isunknown(clear[k])) unknown_outputs++;
-    if ($isunknown({samp_straight, samp_cross, samp_zero, cb_enable, cmp_strobe, cmp_swap, cmfb_hold,
+    if ($isunknown({samp_straight, samp_cross, samp_zero, cb_enable, cmp_strobe, cmp_swap, cmp_track, cmfb_hold,
                     done, line_start, read_valid, code})) unknown_outputs++;
 
     // TDI from the first line_start: rotation, polarity, clears for 18 lines
@@ -135,6 +136,24 @@ module tdi_ctrl_tb;
     @(posedge clk) load = 1'b0;
     #(SLOT * 2);
     if (code != 7'd77 || cb_enable != 7'd77) fail($sformatf("load gave code %0d, Cb %0d", code, cb_enable));
+
+    // fixed-code trial: load held high in test mode, and the comparator lets go of the output only
+    // late in the last integration
+    code_in = 7'd23;
+    load = 1'b1;
+    test = 1'b1;
+    wait (sel_norm[0] && clear[0] && !dut.clear[1] && dut.mode == dut.TRIAL);
+    #(SLOT / 4 + SLOT);
+    for (int slot = 1; slot < 18; slot++) begin
+      if (cb_enable != 7'd23) fail($sformatf("fixed-code trial slot %0d runs Cb %0d", slot, cb_enable));
+      if (cmfb_hold) fail($sformatf("CMFB held in trial slot %0d", slot));
+      if (!cmp_track && slot < 16) fail($sformatf("comparator let go of the output in trial slot %0d", slot));
+      if (cmp_track && slot == 17) fail("comparator tracks the output in the read slot");
+      #(SLOT);
+    end
+    test = 1'b0;
+    load = 1'b0;
+    #(SLOT * 4);
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

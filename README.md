@@ -46,7 +46,13 @@ A line is 17 slots of 250 ns. In slot r (0 to 15) pixel row r is integrated onto
 
 The scene must move one row pitch in 17/16 of a line time (about 4.5 us), because successive looks at one scene line are 18 slots apart. `line_start` marks slot 0 of every line, and `read_valid` marks a read that holds all 16 rows. After reset, and whenever test falls, the sequencer clears every capacitor for one slot and then starts at slot 0 of line 0.
 
-In test mode (test high) the sequencer runs one idle line and then seven trials on capacitor 0, most significant bit first. A trial clears the capacitor, integrates the 150 mV test step 16 times and reads it; the comparator compares outp with VCMTEST twice, with its inputs swapped between the strobes, and the bit is cleared only when both say "above". VCMTEST must be 303.4 mV above the `vcm` sense pin, which puts the threshold half an output step above 600 mV differential so that the search rounds. The search runs in a working register, and the Cb code loads when `done` rises. A code can also be loaded directly through `code_in` and `load`.
+In test mode (test high) the sequencer runs one idle line and then seven trials on capacitor 0, most significant bit first. A trial clears the capacitor, integrates the 150 mV test step 16 times and reads it. The comparator stores the differential output of the last integration (which carries the sum with the opposite sign) on capacitors and compares the change to the read with 4 (VCMTEST - vcm), so the output common mode never reaches the decision and the OTA offset reaches it only as about 0.25 Vos. It decides twice, with its inputs swapped between the strobes, and the bit is cleared only when both say "above". The search runs in a working register, and the Cb code loads when `done` rises.
+
+VCMTEST is set against the `vcm` sense pin so that the threshold sits half an output step above the change at the loss-neutral code, where the read is 600 mV x CH/(CH + Cg):
+
+    VCMTEST - vcm = (1200 mV x CH/(CH + Cg) + 0.5 x 256 x 37.5 mV x LSB/CH) / 4
+
+With Cg = 6.0 fF and an LSB of 1.065 fF (the AC run of the array at typical) that is 298.8 mV. A code can also be loaded directly through `code_in` and `load`. With `load` held high in test mode, every trial runs at `code_in` instead of the search's trial code, which characterises the trim (the memory bench uses it).
 
 ## Pins
 
@@ -58,7 +64,7 @@ In test mode (test high) the sequencer runs one idle line and then seven trials 
 | clk | in | 32 MHz, eight cycles a slot, logic level; it reaches only the sequencer |
 | phi1, phi1e, phi2 | in | non-overlapping phases |
 | rst_n, test, load, code_in[6:0] | in | reset, test mode, direct code load |
-| vcmtest | in | comparison level for the trim, 303.4 mV above vcm |
+| vcmtest | in | comparison level for the trim, about 299 mV above vcm (see above) |
 | outp, outn | out | integrator outputs |
 | vcm | out | 0.45 VDD, sense only |
 | code[6:0], done | out | Cb code, end of search |
@@ -72,7 +78,7 @@ In test mode (test high) the sequencer runs one idle line and then seven trials 
 | spice/hold_array.spice | 17 hold cells on the buses, with estimated wire loads |
 | spice/tdi_column.spice | column top, with the sequencer through d_cosim |
 | rtl/tdi_ctrl.sv | sequencer and trim search |
-| benches/ | column, trim and power (column.py), loop, settle and noise decks, measurement code |
+| benches/ | column, trim, memory and power (column.py), loop, settle, noise and comparator decks, measurement code |
 | signoff/ | sign-off configuration, locked limits, open items |
 | doc/ | design review and design notes |
 

@@ -8,8 +8,10 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Double clock edges.** An adc_bridge with in_low below in_high passes an unknown state, so Icarus saw 0 to x and x to 1 as two rising edges. Both thresholds are now vdd/2.
 - **Column run far too slow.** The first column runs took 25 s per 250 ns slot, most of it at the 16 clock edges a slot, which set breakpoints and switched two drivers. The clock reaches only the sequencer, so it is now given at logic level (d_osc), and the two comparator strobes are made inside the sequencer from both clock edges. The phases have tanh edges with no breakpoints, and the clears are levels held over a line, which drops 17 drivers. A slot now takes about 4.5 s on one core.
 - **Logic time reversal.** ngspice processes a logic event inside the analog step that ends at it, and when it then rejects that step it goes back before the event. Icarus cannot go back: its shim reports a time reversal, and the sequencer outputs posted at that edge are lost. With XSPICE's trtol raised to 3 this happened at slot starts. With trtol at 1 the whole column run at typical still met 14 reversals, all at clock edges in the trim's read slots, where the comparator regenerates and kicks the output bus, and after the trim the sequencer's outputs came at wrong times (done fell mid-slot, line_start came once). Delaying the outputs by 2 or 7 ns and Gear integration did not remove them. The clock and every other input now reach Icarus 0.5 ns after their event; on its own that still left three reversals in the first trial read, and guard breakpoints 0.3 and 0.5 ns after each clock edge of the trial reads removed them in the runs at typical. The bench stops at the first reversal, since the run is lost from there.
-- **Timestep too small in the trim (open).** With guard breakpoints 0.3 and 0.5 ns after each clock edge of the trial reads, the run at typical met no time reversal, but it stopped at 28 us, just before the end of phi2 in the clear slot of a trial, with 'timestep too small'. Mismatch sample 2 of the trim stopped the same way at 12.2 us and slow_cold at 1.2 us. The kit's note that Gear integration with reltol 1e-4 helps has not been tried on the column yet.
-- **Trim lands far above Cptotal (open).** The one trim run that finished (mismatch sample 1 at typical, in the CI run of 2026-12-19) found code 31 against an array Cptotal of 18.8 LSB, an error of 12.2 LSB. At the first trial read the output common mode was 19 mV from VCM and the input buses were 64 mV from VCM at the end of phi2, both well past the plan's 1.5 mV and 30 mV, so the common-mode loop and the bus common mode are the first suspects.
+- **Timestep too small at phase edges.** With guard breakpoints 0.3 and 0.5 ns after each clock edge of the trial reads, the run at typical met no time reversal, but it stopped at 28 us, just before the end of phi2 in the clear slot of a trial, with 'timestep too small'. Mismatch sample 2 of the trim stopped the same way at 12.2 us and slow_cold at 1.2 us. Every stop fell on a phase edge: the tanh edges set no breakpoint, so the solver stepped onto a 0.3 ns edge with its largest step and the rejected step did not recover. The phases are now PWL sources with 0.5 ns edges, whose corners are breakpoints. The bench also lets ngspice run to its end and keeps all it printed, since some warnings only come at exit.
+- **Time reversal at a new clock edge.** The comparator's track signal first moved on a falling clock edge just after the read slot, where no guard breakpoint sits, and the memory run at typical met three time reversals there. It now moves on rising edges inside the guarded window (the last integration and the read), and the window reaches the edge that ends the read.
+- **Trim lands far above Cptotal.** The one trim run that finished (mismatch sample 1 at typical, in the CI run of 2026-12-19) found code 31 against an array Cptotal of 18.8 LSB, an error of 12.2 LSB. The comparator compared outp alone with VCMTEST, so every millivolt of output common-mode error read as signal, and the common mode was 45 to 56 mV low at the later trial reads. The comparator now stores the differential output of the trial's last integration on capacitors and compares the read with it, so the common mode cancels, and so does most of the OTA offset (about 0.25 Vos reaches the decision instead of 1.5 Vos, because the offset charge alternates in sign with the polarity). VCMTEST comes down by the plate-to-ground gain, 300 mV x Cg/(CH + Cg), so the search aims at the loss-neutral code.
+- **Output common mode collapses in phi1.** A memory run at typical (fixed codes 20, 19, 127, 19, with the old comparator) showed the output common mode 35 to 234 mV low at every end of phi1 and 6 to 47 mV low at the ends of phi2, growing with the swing. In phi1 the first stage runs open loop, so its outputs went to the rails (mid_p 0.47 V, mid_n 0.10 V), and one output transistor fought the output short. The first attempt, tying the shorted outputs to vcm while cmfb was held at its bias in the clear slot, pulled the vcm divider itself from 0.54 V to 0.10 V, because vcm is a high-impedance node, and the input buses followed it. A switch now shorts mid_p to mid_n in phi1, which keeps the output stage balanced. The next memory run (with the first cut of the new comparator) kept the common mode within 10 mV of vcm at the ends of phi2 and phi1 through the integrations of a trial, and the read after an over-range trial matched the read after a normal one within 0.001 LSB. The last integration and the read still pulled it 6 to 17 mV low, where the comparator lets go of the output and strobes.
 - **No operating point for the column.** The open-loop OTA and the floating plates stop the DC solution, and ngspice's fallback leaves latches undecided. The column starts from zero with `uic`; reset, the clear slot and the idle line give the CMFB time to settle before the first trial.
 - **Noise bench without a DC solution in phi2.** The floating buses and plates made the phi2 operating point fail. A 100 Gohm shunt on every node fixes it, but the shunt is noisy, so the noise is integrated from 1 MHz, where its share is about 15 uV. The first transfer figure was 1.6 mV because the probe read the buses, which include the switch noise; it now reads across the holding capacitor's plates.
 
@@ -20,8 +22,10 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Sampler tracking at slow_cold.** A 0.5/1 um reset TG left -0.28 % after 105 ns. The reset TG is now 1/1 um with two fingers and the input TGs 2/4 um, which leaves under 0.0003 %.
 - **Memory after a clear (open).** The clear TG shorts the two plates but leaves them at a floating common level; the bottom plate's ground charge then brings back about 0.8 % of the old value at the next access. Clearing each plate to VCM would remove it, at the cost of a VCM port on the cell.
 - **Bit 0 middle node.** Two MIMs in series leave a floating node. A 0.15 um flush NMOS gives it a DC level; the LSB becomes 1.03 fF.
-- **Comparator offset.** A strong tail with small latch devices gave offsets of -5 to +3 mV over four mismatch samples, because the pair ran at high overdrive. A weak 1/1 um tail and 8/0.5 um latch devices bring the sample sigma to about 1.2 mV, still twice the 0.6 mV goal.
-- **Comparator kickback (open).** The evaluation kick is about 140 mV on a 5 kOhm source. With unequal source impedances on the two inputs it does not cancel between the swapped strobes, and 1 mV decisions come out wrong. A preamplifier in front of the latch is the planned fix.
+- **Comparator read the output common mode.** The first comparator compared outp alone with VCMTEST. It was replaced by a capacitive front end (89 fF from each output, 178 fF from the reference drives, reset to vdd/4 while the sequencer's track line is high) that stores the differential output of a trial's last integration and compares the read with it.
+- **Comparator gates kicked by the latch.** With the PMOS StrongARM pair's gates on the floating sampling nodes, the tail step at each strobe lifted the gates by about 0.2 V through Cgs, by a signal-dependent amount, so threshold errors reached 12 to 24 mV at the slow and fast corners and mismatch offsets -24 to +10 mV. Gate tunnelling of the large pair also drifted the floating nodes by 0.8 mV a strobe. A static preamplifier (PMOS 24/1 pair, rhigh loads of about 45 kOhm, gain about 5) now sits between the sampling nodes and the latch, so they see only static gates. The threshold error is 0.3 to 0.8 mV at the four corners without mismatch.
+- **Comparator search in the bench.** At reltol 1e-3 ngspice left about 1 mV of charge error on the floating nodes, and trip points repeated in patterns. The comparator deck runs at reltol 1e-4.
+- **Comparator offset (open).** Over 8 mismatch samples at typical the offset referred to the differential change is -7.4 to +4.2 mV (sigma 3.9 mV, mean -3.5 mV), above the 4 mV aim. One LSB moves the change by about 25 mV, so this is at most 0.3 LSB. The mismatch of the pair, the loads and the latch taken one group at a time each gave at most 1.8 mV, and the cause of the larger combined spread and the negative mean is not found yet.
 - **OTA input capacitance (open).** With gm1 = 0.83 mS for Cc = 4 pF, the PMOS pair needs about 44 fF per side, which pushes the bus node past the 200 fF of the noise budget. The pair's tail also has only 63 mV of headroom at slow_cold.
 - **OTA common-mode loop at slow_cold (open).** With the tail in triode, the output common mode feeds back through CH and the bus into the tail, and the CMFB loop's phase margin falls to 18 deg.
 - **OTA gain at fast_hot (open).** Short cascodes went into triode; longer cascodes and a longer triode resistor recovered 8 dB, but the gain is 62 dB against 66 dB.
