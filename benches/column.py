@@ -334,6 +334,7 @@ def scene_figures(traces, vdd):
         reads[scene_line] = differential(traces, when)
         ideals[scene_line] = measure.GAIN * sum(timeline.scene_line_looks(scene_line))
     firsts = {line: differential(traces, timeline.end_of_phi2(timeline.tdi_slot(line, 0))) for line in (0, 2)}
+    measure.check_first_step(firsts[2] - firsts[0])
     neff = measure.effective_stages(reads[2], reads[0], firsts[2], firsts[0])
     return {"neff": neff, "tdi_error_pct": measure.tdi_error_pct(reads, ideals, dark=0),
             **{f"read{line}_mv": 1000 * value for line, value in reads.items()}}
@@ -388,4 +389,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"column bench: {error}")

@@ -97,6 +97,16 @@ class Trace:
         return self.values[low] + share * (self.values[high] - self.values[low])
 
 
+def check_first_step(step, tolerance=0.1):
+    """N_eff is taken against the first integration, so an unsettled one would inflate it: the
+    bright-minus-dark step must lie within 10 % of TEST_STEP x GAIN."""
+    step = _finite(step, "first integration step")
+    ideal = TEST_STEP * GAIN
+    if abs(step - ideal) > tolerance * ideal:
+        raise MeasureError(f"first integration moves {1000 * step:.2f} mV against {1000 * ideal:.2f} mV: not settled")
+    return step
+
+
 def effective_stages(read_bright, read_dark, first_bright, first_dark):
     step = first_bright - first_dark
     if abs(step) < 1e-6:

@@ -179,3 +179,12 @@ def test_trial_memory_in_lsb():
         measure.trial_memory_lsb(1.205, 1.185, 1.180)
     with pytest.raises(measure.MeasureError):
         measure.trial_memory_lsb(1.180, float("nan"), 1.205)
+
+
+def test_first_step_must_be_settled():
+    assert measure.check_first_step(0.0369) == pytest.approx(0.0369)
+    assert measure.check_first_step(0.0375 * 1.09) == pytest.approx(0.0375 * 1.09)
+    # the unsettled first access of the slow_cold run (4.1 mV), half the step, and a swapped sign
+    for step in (0.0041, 0.0375 / 2, -0.0369, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.check_first_step(step)

@@ -12,6 +12,8 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Time reversal at a new clock edge.** The comparator's track signal first moved on a falling clock edge just after the read slot, where no guard breakpoint sits, and the memory run at typical met three time reversals there. It now moves on rising edges inside the guarded window (the last integration and the read), and the window reaches the edge that ends the read.
 - **Trim lands far above Cptotal.** The one trim run that finished (mismatch sample 1 at typical, in the CI run of 2026-12-19) found code 31 against an array Cptotal of 18.8 LSB, an error of 12.2 LSB. The comparator compared outp alone with VCMTEST, so every millivolt of output common-mode error read as signal, and the common mode was 45 to 56 mV low at the later trial reads. The comparator now stores the differential output of the trial's last integration on capacitors and compares the read with it, so the common mode cancels, and so does most of the OTA offset (about 0.25 Vos reaches the decision instead of 1.5 Vos, because the offset charge alternates in sign with the polarity). VCMTEST comes down by the plate-to-ground gain, 300 mV x Cg/(CH + Cg), so the search aims at the loss-neutral code.
 - **Output common mode collapses in phi1.** A memory run at typical (fixed codes 20, 19, 127, 19, with the old comparator) showed the output common mode 35 to 234 mV low at every end of phi1 and 6 to 47 mV low at the ends of phi2, growing with the swing. In phi1 the first stage runs open loop, so its outputs went to the rails (mid_p 0.47 V, mid_n 0.10 V), and one output transistor fought the output short. The first attempt, tying the shorted outputs to vcm while cmfb was held at its bias in the clear slot, pulled the vcm divider itself from 0.54 V to 0.10 V, because vcm is a high-impedance node, and the input buses followed it. A switch now shorts mid_p to mid_n in phi1, which keeps the output stage balanced. The next memory run (with the first cut of the new comparator) kept the common mode within 10 mV of vcm at the ends of phi2 and phi1 through the integrations of a trial, and the read after an over-range trial matched the read after a normal one within 0.001 LSB. The last integration and the read still pulled it 6 to 17 mV low, where the comparator lets go of the output and strobes.
+- **Inflated N_eff from an unsettled first integration.** A short run at slow_cold integrated 4.1 mV in the first access of a trial instead of 36.9 mV, because the switches there barely conduct (R12). N_eff is taken against the first integration, so such a run would print a large N_eff. The column bench now fails when the first integration's bright-minus-dark step lies more than 10 % from 37.5 mV.
+- **Common mode after an over-range trial.** In the trim at typical the clear slot after the first trial (code 64, outputs at the rails) ends with the input and output common mode 30 mV below vcm, and the next slot 15 mV above it. The later clear slots end within 10 mV. The CMFB recovers from the rails over about two slots, not within the clear slot.
 - **No operating point for the column.** The open-loop OTA and the floating plates stop the DC solution, and ngspice's fallback leaves latches undecided. The column starts from zero with `uic`; reset, the clear slot and the idle line give the CMFB time to settle before the first trial.
 - **Noise bench without a DC solution in phi2.** The floating buses and plates made the phi2 operating point fail. A 100 Gohm shunt on every node fixes it, but the shunt is noisy, so the noise is integrated from 1 MHz, where its share is about 15 uV. The first transfer figure was 1.6 mV because the probe read the buses, which include the switch noise; it now reads across the holding capacitor's plates.
 
@@ -25,6 +27,7 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Comparator read the output common mode.** The first comparator compared outp alone with VCMTEST. It was replaced by a capacitive front end (89 fF from each output, 178 fF from the reference drives, reset to vdd/4 while the sequencer's track line is high) that stores the differential output of a trial's last integration and compares the read with it.
 - **Comparator gates kicked by the latch.** With the PMOS StrongARM pair's gates on the floating sampling nodes, the tail step at each strobe lifted the gates by about 0.2 V through Cgs, by a signal-dependent amount, so threshold errors reached 12 to 24 mV at the slow and fast corners and mismatch offsets -24 to +10 mV. Gate tunnelling of the large pair also drifted the floating nodes by 0.8 mV a strobe. A static preamplifier (PMOS 24/1 pair, rhigh loads of about 45 kOhm, gain about 5) now sits between the sampling nodes and the latch, so they see only static gates. The threshold error is 0.3 to 0.8 mV at the four corners without mismatch.
 - **Comparator search in the bench.** At reltol 1e-3 ngspice left about 1 mV of charge error on the floating nodes, and trip points repeated in patterns. The comparator deck runs at reltol 1e-4.
+- **Wrong trim decisions under mismatch (open).** In the trim's mismatch sample 3 at typical the comparator said "below" at the code-20 and code-21 trials, whose change from the last integration to the read was 32 and 62 mV above the 1195 mV threshold, and the search ended at code 21, 2.13 LSB from Cptotal. The other seven samples ended at codes 18 to 20. The block bench swaps the comparator's inputs only between trip-point searches, while the sequencer swaps them between the two strobes of one read with the sampling nodes floating, so that case is the first to put into the comparator deck.
 - **Comparator offset (open).** Over 8 mismatch samples at typical the offset referred to the differential change is -7.4 to +4.2 mV (sigma 3.9 mV, mean -3.5 mV), above the 4 mV aim. One LSB moves the change by about 25 mV, so this is at most 0.3 LSB. The mismatch of the pair, the loads and the latch taken one group at a time each gave at most 1.8 mV, and the cause of the larger combined spread and the negative mean is not found yet.
 - **OTA input capacitance (open).** With gm1 = 0.83 mS for Cc = 4 pF, the PMOS pair needs about 44 fF per side, which pushes the bus node past the 200 fF of the noise budget. The pair's tail also has only 63 mV of headroom at slow_cold.
 - **OTA common-mode loop at slow_cold (open).** With the tail in triode, the output common mode feeds back through CH and the bus into the tail, and the CMFB loop's phase margin falls to 18 deg.
