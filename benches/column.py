@@ -57,6 +57,14 @@ def idle_controls():
     return " ".join(["0 vdd 0 vdd 0 vdd"] * CELLS)
 
 
+def bank(name, vcm, bits, cx, driven):
+    """A Cb bank with its pins held at vcm; driven names the pins that also carry AC."""
+    lines = [f"x{name} vdd 0 {name}inp {name}inn {name}outp {name}outn {name}vcm {bits} {cx} 0 cb_bank"]
+    for pin in ("inn", "outn", "inp", "outp", "vcm"):
+        lines.append(f"v{name}{pin} {name}{pin} 0 {vcm}" + (" ac 1" if pin in driven else ""))
+    return "\n".join(lines) + "\n"
+
+
 def ac_deck(env, vdd):
     vcm = 0.45 * vdd
     cb_off = " ".join(["0 vdd"] * 7)
@@ -71,30 +79,8 @@ voutp outp 0 {vcm}
 voutn outn 0 {vcm}
 vxa xarr.xc8.xa 0 {vcm}
 vya xarr.xc8.ya 0 {vcm}
-xcb0 vdd 0 binp binn boutp boutn bvcm {cb_off} 0 vdd 0 cb_bank
-xcb1 vdd 0 finp finn foutp foutn fvcm {cb_on} 0 vdd 0 cb_bank
-vbinn binn 0 {vcm}
-vboutn boutn 0 {vcm} ac 1
-vbinp binp 0 {vcm}
-vboutp boutp 0 {vcm}
-vbvcm bvcm 0 {vcm}
-vfinn finn 0 {vcm}
-vfoutn foutn 0 {vcm} ac 1
-vfinp finp 0 {vcm}
-vfoutp foutp 0 {vcm}
-vfvcm fvcm 0 {vcm}
-xcb2 vdd 0 xinp xinn xoutp xoutn xvcm {cb_off} vdd 0 0 cb_bank
-xcb3 vdd 0 yinp yinn youtp youtn yvcm {cb_off} 0 vdd 0 cb_bank
-vxinn xinn 0 {vcm}
-vxoutp xoutp 0 {vcm} ac 1
-vxinp xinp 0 {vcm}
-vxoutn xoutn 0 {vcm}
-vxvcm xvcm 0 {vcm}
-vyinn yinn 0 {vcm}
-vyoutp youtp 0 {vcm} ac 1
-vyinp yinp 0 {vcm}
-vyoutn youtn 0 {vcm}
-vyvcm yvcm 0 {vcm}
+{bank("b", vcm, cb_off, "0 vdd", ["outn"])}{bank("f", vcm, cb_on, "0 vdd", ["outn"])}\
+{bank("x", vcm, cb_off, "vdd 0", ["outp"])}{bank("y", vcm, cb_off, "0 vdd", ["outp"])}\
 .control
 alter voutp acmag = 1
 ac lin 1 1meg 1meg
