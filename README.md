@@ -17,22 +17,29 @@ Two measures cancel the charge that the long capacitor buses take. Every access 
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), each from `signoff sim signoff/tdi_column.toml BENCH --corner CORNER` on 2026-12-19 with the committed sources; the CI run repeats them. The whole column does not yet complete a run, so the rows that it judges are open (see `signoff/pending`).
+Figures from the schematic with estimated wire loads (no layout is drawn yet), all from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone of commit 2993642 on 2026-12-20, which ended SIGNOFF OPEN in 74 minutes on 8 cores. The commits after it rewrite the text of the AC deck (same circuit, same figures in a run at typical) and the documents. Every miss stands in `signoff/pending` with its reason.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
+| Effective stages after trim, column (stages) | >= 15.2 | 15.98 | 17.03 | 16.11 | 16.11 |
+| Trim code against Cptotal, column (LSB) | <= 2 | 0.77 | 12.03 (missed) | 1.08 | 0.59 |
+| Largest TDI read error of a moving scene (% FS) | <= 5 | 2.06 | 8.84 (missed) | 2.27 | 1.24 |
 | OTA DC gain, transfer configuration (dB) | >= 66 | 74.4 | 76.3 | 72.6 | 62.3 (missed) |
-| Differential loop phase margin (deg) | >= 55 | 81.0 | 82.5 | 77.7 | 76.5 |
+| Differential loop phase margin (deg) | >= 55 | 81.0 | 82.4 | 77.7 | 76.5 |
 | CMFB loop phase margin (deg) | >= 55 | 94.4 | 10.8 (missed) | 83.6 | 98.6 |
-| Settling of a 600 mV step to 0.1 %, OTA with the hold array (ns) | <= 100 | 60.9 | 139 (missed) | 131 (missed) | 58.1 |
-| Input-referred noise per integration, from .noise (uV) | <= 500 | 530 (missed) | | | |
-| Column power, three lines of TDI with the first left out (mW) | <= 0.6 | 0.336 | | | |
+| Settling of a 600 mV step to 0.1 %, OTA with the hold array (ns) | <= 100 | 60.9 | 139.6 (missed) | 130.9 (missed) | 58.1 |
+| Output common mode at the in-range trial reads (mV, own row) | <= 7 | 2.9 | 3.3 | 4.6 | 15.5 (missed) |
+| Input-bus common mode at phi2 ends (mV, own row) | <= 30 | 30.4 (missed) | 151.9 (missed) | 82.8 (missed) | 33.4 (missed) |
+| Column power, two lines of TDI (mW) | <= 0.6 | 0.353 | | | |
+| Input-referred noise per integration, from .noise (uV) | <= 500 | no value (missed) | | | |
+| Trial memory, read after an over-range trial (LSB, own row) | <= 0.25 | 0.00001 | | | |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
-| Effective stages, trim error, TDI error (column) | | not measured: the run stops in the trim | | | |
 
-The noise splits into 278 uV of bus reset (an island of 93 fF as the reset switch sees it), 426 uV of charge left on CH and 149 uV of Cb and Cx flush (kT C, for Cb at code 19). From the AC run of the array at typical, Cptotal is 20.0 fF (18.8 LSB of 1.06 fF) and the mean plate-to-ground capacitance is 6.0 fF (5.6 LSB) against Cx of 6.7 fF.
+The trim codes were 18, 31, 20 and 18 against Cptotal of 18.77, 18.97, 18.92 and 18.59 LSB (typ, slow_cold, slow_hot, fast_hot). At slow_cold the switches barely conduct and the input stage has no headroom, so the trim lands 12 LSB high and the column over-compensates, which is why its N_eff reads above 16 while its TDI error misses. Over the 8 mismatch samples at typical the trim error was 0.06 to 0.89 LSB in seven samples and 2.13 LSB in sample 3 (code 21), which misses the 2 LSB of the trim_mismatch row. The noise bench gave no value because its island capacitance now reads 210.8 fF at 10 MHz and 206.3 fF at 20 MHz, past its own 2 % flatness check. Before the first-stage short of phi1 was added, the same deck printed 610 uV (reset 410 uV, transfer 426 uV, flush 149 uV).
 
-The column runs one ngspice thread. A four-slot run took 25 s a slot before the clock, phases and clears were reworked (design notes), and an eight-slot run 4.5 s a slot after; the one full run at typical (490 slots, trim and 20-line scene) took 24.5 minutes on one core against a plan of 20 minutes.
+From the AC run of the array at typical, Cptotal is 20.0 fF (18.8 LSB of 1.065 fF), the mean plate-to-ground capacitance Cg is 6.0 fF and Cx is 6.7 fF (a residue of 0.65 LSB). The trim's VCMTEST is then 298.8 mV above vcm.
+
+The column runs one ngspice thread. In that CI run a whole column run (trim and 20-line scene, 490 slots) took 62 to 72 minutes, a trim sample 22 to 24 minutes, the memory run 15 minutes and the power run 7 minutes.
 
 ## Operation
 
@@ -52,7 +59,7 @@ VCMTEST is set against the `vcm` sense pin so that the threshold sits half an ou
 
     VCMTEST - vcm = (1200 mV x CH/(CH + Cg) + 0.5 x 256 x 37.5 mV x LSB/CH) / 4
 
-With Cg = 6.0 fF and an LSB of 1.065 fF (the AC run of the array at typical) that is 298.8 mV. A code can also be loaded directly through `code_in` and `load`. With `load` held high in test mode, every trial runs at `code_in` instead of the search's trial code, which characterises the trim (the memory bench uses it).
+With Cg = 6.0 fF and an LSB of 1.065 fF (the column bench's AC run of the array at typical, schematic) that is 298.8 mV. A code can also be loaded directly through `code_in` and `load`. With `load` held high in test mode, every trial runs at `code_in` instead of the search's trial code, which characterises the trim (the memory bench uses it).
 
 ## Pins
 

@@ -6,6 +6,7 @@ Each note is a failure met while building the column, with its cause and the fix
 
 - **Sequencer hung in ngspice.** Icarus' d_cosim shim spun for ever in its step function with a single 74-bit output port (it also hung on 33, 34 and 65 bits in a small test). The outputs now leave the module as four vectors of at most 23 bits, listed in one bracket of the d_cosim instance in declaration order, MSB first.
 - **Double clock edges.** An adc_bridge with in_low below in_high passes an unknown state, so Icarus saw 0 to x and x to 1 as two rising edges. Both thresholds are now vdd/2.
+- **Column run over an hour.** With the PWL phases a slot costs about 10 s on one core at typical (power bench, 56 slots: 540 s for 9840 accepted time points, 41838 iterations, 88 % of it in device loads), the same as with the earlier tanh phases (540 s). Each time point is about 4.3 iterations of about 11 ms, almost all of it the evaluation of about 750 PSP transistors, and half the points cluster at the six phase edges. A maximum step of 20 ns instead of 5 ns saved 14 % in a 6 us test, and reltol 2e-3 17 %, and neither is used. A whole column run (490 slots) takes about 80 minutes, so its time-out is 100 minutes and it is the longest pole of CI.
 - **Column run far too slow.** The first column runs took 25 s per 250 ns slot, most of it at the 16 clock edges a slot, which set breakpoints and switched two drivers. The clock reaches only the sequencer, so it is now given at logic level (d_osc), and the two comparator strobes are made inside the sequencer from both clock edges. The phases have tanh edges with no breakpoints, and the clears are levels held over a line, which drops 17 drivers. A slot now takes about 4.5 s on one core.
 - **Logic time reversal.** ngspice processes a logic event inside the analog step that ends at it, and when it then rejects that step it goes back before the event. Icarus cannot go back: its shim reports a time reversal, and the sequencer outputs posted at that edge are lost. With XSPICE's trtol raised to 3 this happened at slot starts. With trtol at 1 the whole column run at typical still met 14 reversals, all at clock edges in the trim's read slots, where the comparator regenerates and kicks the output bus, and after the trim the sequencer's outputs came at wrong times (done fell mid-slot, line_start came once). Delaying the outputs by 2 or 7 ns and Gear integration did not remove them. The clock and every other input now reach Icarus 0.5 ns after their event; on its own that still left three reversals in the first trial read, and guard breakpoints 0.3 and 0.5 ns after each clock edge of the trial reads removed them in the runs at typical. The bench stops at the first reversal, since the run is lost from there.
 - **Timestep too small at phase edges.** With guard breakpoints 0.3 and 0.5 ns after each clock edge of the trial reads, the run at typical met no time reversal, but it stopped at 28 us, just before the end of phi2 in the clear slot of a trial, with 'timestep too small'. Mismatch sample 2 of the trim stopped the same way at 12.2 us and slow_cold at 1.2 us. Every stop fell on a phase edge: the tanh edges set no breakpoint, so the solver stepped onto a 0.3 ns edge with its largest step and the rejected step did not recover. The phases are now PWL sources with 0.5 ns edges, whose corners are breakpoints. The bench also lets ngspice run to its end and keeps all it printed, since some warnings only come at exit.
@@ -14,6 +15,7 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Output common mode collapses in phi1.** A memory run at typical (fixed codes 20, 19, 127, 19, with the old comparator) showed the output common mode 35 to 234 mV low at every end of phi1 and 6 to 47 mV low at the ends of phi2, growing with the swing. In phi1 the first stage runs open loop, so its outputs went to the rails (mid_p 0.47 V, mid_n 0.10 V), and one output transistor fought the output short. The first attempt, tying the shorted outputs to vcm while cmfb was held at its bias in the clear slot, pulled the vcm divider itself from 0.54 V to 0.10 V, because vcm is a high-impedance node, and the input buses followed it. A switch now shorts mid_p to mid_n in phi1, which keeps the output stage balanced. The next memory run (with the first cut of the new comparator) kept the common mode within 10 mV of vcm at the ends of phi2 and phi1 through the integrations of a trial, and the read after an over-range trial matched the read after a normal one within 0.001 LSB. The last integration and the read still pulled it 6 to 17 mV low, where the comparator lets go of the output and strobes.
 - **Inflated N_eff from an unsettled first integration.** A short run at slow_cold integrated 4.1 mV in the first access of a trial instead of 36.9 mV, because the switches there barely conduct (R12). N_eff is taken against the first integration, so such a run would print a large N_eff. The column bench now fails when the first integration's bright-minus-dark step lies more than 10 % from 37.5 mV.
 - **Common mode after an over-range trial.** In the trim at typical the clear slot after the first trial (code 64, outputs at the rails) ends with the input and output common mode 30 mV below vcm, and the next slot 15 mV above it. The later clear slots end within 10 mV. The CMFB recovers from the rails over about two slots, not within the clear slot.
+- **Noise island no longer flat (open).** After the first-stage short of phi1 was added, the island read 210.8 fF at 10 MHz and 206.3 fF at 20 MHz in the CI run at typical, 2.2 % apart, and the noise bench's own 2 % flatness check failed it. Before that change it read about 202.5 fF from 6 to 40 MHz. The shorted first stage changes the OTA's input capacitance in phi1, and where to read the island now needs a sweep.
 - **No operating point for the column.** The open-loop OTA and the floating plates stop the DC solution, and ngspice's fallback leaves latches undecided. The column starts from zero with `uic`; reset, the clear slot and the idle line give the CMFB time to settle before the first trial.
 - **Noise bench without a DC solution in phi2.** The floating buses and plates made the phi2 operating point fail. A 100 Gohm shunt on every node fixes it, but the shunt is noisy, so the noise is integrated from 1 MHz, where its share is about 15 uV. The first transfer figure was 1.6 mV because the probe read the buses, which include the switch noise; it now reads across the holding capacitor's plates.
 
