@@ -39,6 +39,10 @@ The trim codes were 18, 31, 20 and 18 against Cptotal of 18.77, 18.97, 18.92 and
 
 From the AC run of the array at typical, Cptotal is 20.0 fF (18.8 LSB of 1.065 fF), the mean plate-to-ground capacitance Cg is 6.0 fF and Cx is 6.7 fF (a residue of 0.65 LSB). The trim's VCMTEST is then 298.8 mV above vcm.
 
+![TDI frame at typical](doc/tdi_frame.png)
+
+The frame above is the column run at typical of that CI run (schematic), plotted by `benches/plot_frame.py`: the differential output over the 20 TDI lines, and each read after the dark read is subtracted against its ideal sum (reads of 588, 588 and 295 mV against 600, 600 and 300 mV).
+
 The column runs one ngspice thread. In that CI run a whole column run (trim and 20-line scene, 490 slots) took 62 to 72 minutes, a trim sample 22 to 24 minutes, the memory run 15 minutes and the power run 7 minutes.
 
 ## Operation
