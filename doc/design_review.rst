@@ -111,7 +111,7 @@ also stands in ``signoff/pending``.
      - blocks every column row
      - Phases are PWL sources whose corners are breakpoints; the bench lets ngspice exit and keeps
        its whole output, and a stop fails the row.
-     - ``column`` at every corner, ``trim`` at 8 samples, ``memory`` at every corner, each with
+     - ``column`` at every corner, ``trim`` at 8 samples, ``memory`` at typical, each with
        ``run_minutes``.
    * - R10
      - The output common mode sat 45 to 56 mV low at the trial reads and 283 to 408 mV low in phi1
@@ -167,7 +167,7 @@ also stands in ``signoff/pending``.
      - breaks the common-mode limits and the trial memory
      - No hold in trials; the phi1 short of the first-stage outputs keeps the loop closed and
        balanced. Tying the outputs to vcm was tried and pulled vcm itself down (design notes).
-     - ``memory`` at every corner.
+     - ``memory`` at typical; its slow corners wait for R12 and R14 (pending).
    * - R18
      - The noise bench took the island from the bus voltage noise and printed a reset term below
        sqrt(2kT/CS).
