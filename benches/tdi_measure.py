@@ -2,11 +2,11 @@
 
 import math
 
+from tdi_scene import ROWS, TEST_STEP
+
 FULL_SCALE = 0.6
 GAIN = 100.0 / 400.0
 CH = 400e-15
-ROWS = 16
-TEST_STEP = 0.150
 
 
 class MeasureError(Exception):
