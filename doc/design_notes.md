@@ -19,6 +19,29 @@ Each note is a failure met while building the column, with its cause and the fix
 - **No operating point for the column.** The open-loop OTA and the floating plates stop the DC solution, and ngspice's fallback leaves latches undecided. The column starts from zero with `uic`; reset, the clear slot and the idle line give the CMFB time to settle before the first trial.
 - **Noise bench without a DC solution in phi2.** The floating buses and plates made the phi2 operating point fail. A 100 Gohm shunt on every node fixes it, but the shunt is noisy, so the noise is integrated from 1 MHz, where its share is about 15 uV. The first transfer figure was 1.6 mV because the probe read the buses, which include the switch noise; it now reads across the holding capacitor's plates.
 
+## Headroom at slow_cold
+
+This is the analysis behind the common-mode level, the input stage and the switches. It uses DC sweeps of single sg13_lv devices at slow_cold (ss, 1.08 V, -20 C) and at the other corners, run outside CI with the kit's corner models.
+
+At a read of 600 mV, plus the 20 mV of over-compensation that the trim can leave, each output sits 320 mV from VCM. With VCM = VDD/2 the outputs span 0.22 to 0.86 V at slow_cold, which leaves 0.22 V to each rail for the output stage, and 0.34 to 0.98 V at fast_hot. The input buses sit at VCM.
+
+The threshold of these devices depends strongly on channel length, because of the halo implant. The figure of about 0.47 V for both types holds for L = 0.13 um. The on-resistance of a switch with W/L = 7 and plain gate drive (NMOS gate at VDD, PMOS gate at 0, PMOS twice as wide) at slow_cold is:
+
+| L (um) | NMOS at 0.54 V | NMOS at 0.60 V | PMOS at 0.54 V | PMOS at 0.60 V |
+|---|---|---|---|---|
+| 0.13 | 228 kOhm | 2.2 MOhm | 141 kOhm | 28 kOhm |
+| 0.20 | 23 kOhm | 149 kOhm | 45 kOhm | 14 kOhm |
+| 0.30 | 7.2 kOhm | 25 kOhm | 27 kOhm | 10 kOhm |
+| 0.50 | 3.4 kOhm | 7.6 kOhm | 20 kOhm | 8.1 kOhm |
+
+A transmission gate of 1/2 um at L = 0.13 um peaks at 50 to 90 kOhm between 0.5 and 0.6 V, which is the dead zone that stopped the first column's phi2 from settling. The same gate at 2/4 um and L = 0.3 um stays under 7.6 kOhm from 0.1 to 1.1 V. So the switches move to L of about 0.3 um with plain gate drive, and no gate is boosted. The cost is gate area and charge injection, which the column runs show, and every device stays within its supply, so no stress figure is needed.
+
+Boosted gates were weighed first. A gate boosted by a fixed amount or by a fraction of VDD puts VDD plus the boost across a switch whose channel sits at 0 V, which happens whenever an over-range trial drives an output to the rail, so it exceeds 1.32 V at fast_hot. A boost that vanishes at 1.32 V needs an absolute reference. Referred to a kit resistor it tracks the resistor corner and fails with passives crossed against transistors, and a bandgap with a regulated pump is a block of its own.
+
+For the input stage, an NMOS pair of 20/0.2 um at 25 uA a side needs Vgs = 0.433 V at slow_cold (0.348 V at typ, 0.256 V at fast_hot), so at VCM = 0.54 V its tail keeps about 0.11 V, and a 30/0.2 um pair keeps 0.13 V. The first column's PMOS pair needed 0.476 V at 40/0.3 um and left 63 mV on its tail at VCM = 0.486 V. The NMOS pair of 20/0.2 um has about 26 fF of gate capacitance a side, which keeps the bus node near the 200 fF of the noise budget.
+
+The pixel common mode of 0.4 to 0.8 V with 75 mV a side stays inside the range where the L = 0.3 um gates conduct, so the sampler needs no narrower input range.
+
 ## Blocks
 
 - **Hold-cell switches at slow_cold (open).** At ss, -20 C and 1.08 V the NMOS threshold is about 0.5 V, so the input-bus NMOS has only 0.59 V of drive at VCM and the output TGs have a dead zone near 0.5 V. The switch path reaches 107 to 169 kOhm, phi2 rings and does not settle, and one phi1 leaves 4.4 % of a capacitor uncleared. No sizing reaches it; a boosted gate drive for the bus switches is the likely fix.
