@@ -1,11 +1,11 @@
 # TDI accumulator column: netlists, logic and benches
 
 BLOCKS := ota bias sampler hold_cell cb_bank comparator driver
-NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/hold_array.spice
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist rtl clean
-all: netlist rtl
+.PHONY: all netlist rtl layout clean
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -16,6 +16,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@rm -f build/netlist/$*.raw.spice
+
+# the array's schematic: the hand-written array around the hold cell's netlist
+build/netlist/hold_array.spice: spice/hold_array.spice build/netlist/hold_cell.spice
+	cat $^ > $@
+
+# the hold array drawn by Magic; the device cells land beside it
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/hold_array.mag
+
+build/layout/hold_array.mag: layout/hold_array.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/hold_array.tcl $$PWD < /dev/null > magic.log 2>&1
+	@grep -q "Writing 'hold_array'" build/layout/magic.log || { echo "magic wrote no hold_array"; exit 1; }
 
 rtl: build/rtl/tdi_ctrl.vvp
 

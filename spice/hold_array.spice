@@ -1,5 +1,4 @@
 * hold_array: 17 hold cells on mirror-ordered buses (outp, inn, inp, outn)
-* first cut: estimated bus wiring as the kit's cparasitic, replaced by the extraction once drawn
 
 .subckt hold_array vdd vss inp inn outp outn
 + seln0 seln_b0 sels0 sels_b0 clr0 clr_b0
@@ -39,13 +38,4 @@ xc14 vdd vss inp inn outp outn seln14 seln_b14 sels14 sels_b14 clr14 clr_b14 hol
 xc15 vdd vss inp inn outp outn seln15 seln_b15 sels15 sels_b15 clr15 clr_b15 hold_cell
 xc16 vdd vss inp inn outp outn seln16 seln_b16 sels16 sels_b16 clr16 clr_b16 hold_cell
 
-* bus wiring, estimated for a column of 17 cells at 20 um pitch (340 um), buses on Metal2 at 0.06 fF/um
-* to a neighbour; inn and inp sit at three times the spacing to keep the input node small
-xwg_outp outp vss cparasitic c=20f
-xwg_inn inn vss cparasitic c=8f
-xwg_inp inp vss cparasitic c=8f
-xwg_outn outn vss cparasitic c=20f
-xwc_outp_inn outp inn cparasitic c=20f
-xwc_inn_inp inn inp cparasitic c=7f
-xwc_inp_outn inp outn cparasitic c=20f
 .ends hold_array
