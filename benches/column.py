@@ -48,7 +48,13 @@ def run_ngspice(deck_path, log_path):
 
 
 def header(env):
-    return f".include {env['header']}\n.include {env['netlist']}\n.include {ROOT}/spice/hold_array.spice\n"
+    return f".include {env['header']}\n.include {env['netlist']}\n"
+
+
+def plate(env, cell, name):
+    """An inner plate node of the array: hierarchical in the schematic, flattened as x1_n when extracted."""
+    extracted = f"xc{cell}_{name}" in Path(env["netlist"]).read_text()
+    return f"xarr.xc{cell}_{name}" if extracted else f"xarr.xc{cell}.{name}"
 
 
 # bus capacitances ---------------------------------------------------------------------------------
@@ -66,7 +72,7 @@ def bank(name, vcm, bits, cx, driven):
 
 
 def ac_deck(env, vdd):
-    vcm = 0.45 * vdd
+    vcm = vdd / 2
     cb_off = " ".join(["0 vdd"] * 7)
     cb_on = " ".join(["vdd 0"] * 7)
     return f"""* column bench: bus and plate capacitances
@@ -77,8 +83,8 @@ vinp inp 0 {vcm}
 vinn inn 0 {vcm}
 voutp outp 0 {vcm}
 voutn outn 0 {vcm}
-vxa xarr.xc8.xa 0 {vcm}
-vya xarr.xc8.ya 0 {vcm}
+vxa {plate(env, 8, "xa")} 0 {vcm}
+vya {plate(env, 8, "ya")} 0 {vcm}
 {bank("b", vcm, cb_off, "0 vdd", ["outn"])}{bank("f", vcm, cb_on, "0 vdd", ["outn"])}\
 {bank("x", vcm, cb_off, "vdd 0", ["outp"])}{bank("y", vcm, cb_off, "0 vdd", ["outp"])}\
 .control
