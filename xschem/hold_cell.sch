@@ -27,13 +27,6 @@ C {sg13g2_pr/cap_cmim.sym} 300 -560 0 0 {name=CHb model=cap_cmim w=16.28u l=16.2
 C {devices/lab_pin.sym} 300 -590 0 1 {name=l3 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 300 -530 0 1 {name=l4 sig_type=std_logic lab=xb}
 T {400 fF} 360 -530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -380 0 0 {name=Cga model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -410 0 1 {name=l5 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 0 -350 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {bottom plate to substrate, estimate until extraction} 60 -350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 -380 0 0 {name=Cgb model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 300 -410 0 1 {name=l7 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 300 -350 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {normal access} 0 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=Mxa_inn l=0.4u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.285p ps=4.36u pd=2.26u"}
