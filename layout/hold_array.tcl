@@ -21,13 +21,15 @@ set widest 2.0
 # Left half of a cell from the channel outwards, the right half mirrored: device (gate, drain,
 # source) or a gap for the top-plate stack, the n-well tap, the bottom-plate stack and the
 # substrate tap. The input-bus switches sit next to the channel to keep the input track short.
+# A bus terminal is always the drain: it drops to its track below the row, while the plates rise
+# to theirs above it, so no bus wire runs beside a plate wire.
 set order {
     in_n seln in bottom
     in_n sels in top
     top_stack
     well_tap
-    tg_p seln_b top out
-    tg_p sels_b bottom out
+    tg_p seln_b out top
+    tg_p sels_b out bottom
     clr_p clr_b top bottom
     bottom_stack
     tg_n seln out top
@@ -39,13 +41,13 @@ set order {
 # floor plan (um): cells stacked in y, the buses in a channel at x = 0. The buses stand wide apart,
 # because the coupling of an input bus to the opposite output bus adds straight to Cptotal.
 set cells 17
-set pitch 30.0
-set row 7.2
-set cap_y 11.8
-set channel 4.0
-set device_pitch 1.5
+set pitch 30.4
+set row 8.4
+set cap_y 12.1
+set channel 6.0
+set device_pitch 1.7
 set bus_x {outp -3.4 inn -1.0 inp 1.0 outn 3.4}
-set track_y {vss 0.4 seln 1.0 sels 1.6 clr 2.2 seln_b 2.8 sels_b 3.4 clr_b 4.0 vdd 4.6 in 8.8 top 9.4 bottom 10.0 out 10.6}
+set track_y {vss 0.4 in 1.0 seln 1.6 sels 2.2 clr 2.8 seln_b 3.4 sels_b 4.0 clr_b 4.6 vdd 5.2 out 5.9 top 10.2 bottom 10.9}
 set side_bus {-1 {in inn out outp} 1 {in inp out outn}}
 
 proc um {value} { return "${value}um" }
@@ -128,7 +130,8 @@ set well [list [expr {[tcl::mathfunc::min {*}$pmos_x] - 0.8}] [expr {[dict get $
 foreach item $items {
     lassign $item kind xd gate drain source
     set pin [dict get $device $kind pin]
-    foreach {net xp} [list $drain [expr {$xd - $pin}] $source [expr {$xd + $pin}]] { dict lappend span $net $xp }
+    if {$drain in {in out}} { set xdrain [expr {$xd - 0.6}] } else { set xdrain [expr {$xd - $pin}] }
+    foreach {net xp} [list $drain $xdrain $source [expr {$xd + $pin}]] { dict lappend span $net $xp }
 }
 dict lappend span top [dict get $places top_stack]
 dict lappend span bottom [dict get $places bottom_stack]
@@ -178,7 +181,13 @@ proc hold_cell {index} {
             set yg [expr {$y - [dict get $device $kind gate]}]
             rect metal2 [expr {$xd - 0.1}] [expr {$yg - 0.65}] [expr {$xd + 0.1}] $yg
             jumper $xd [expr {$yg - 0.65}] [expr {$base + [dict get $track_y $gate]}]
-            jumper [expr {$xd + $pin}] $y [expr {$base + [dict get $track_y $drain]}]
+            if {$drain in {in out}} {
+                set xb [expr {$xd + $side * 0.6}]
+                rect metal2 [expr {$xd + $pin}] [expr {$y - 0.2}] [expr {$xb + $side * 0.2}] [expr {$y + 0.2}]
+                jumper $xb $y [expr {$base + [dict get $track_y $drain]}]
+            } else {
+                jumper [expr {$xd + $pin}] $y [expr {$base + [dict get $track_y $drain]}]
+            }
             jumper [expr {$xd - $pin}] $y [expr {$base + [dict get $track_y $source]}]
         }
 
