@@ -59,3 +59,11 @@ signoff: all
 frame: all
 	signoff sim signoff/tdi_column.toml column --corner typ
 	python3 benches/plot_frame.py build/signoff/tdi_column.sim.column/spec/column/typ/column.txt doc/tdi_frame.png
+
+# the short bench of every block once at the crossed corners, outside CI; results go to the design notes
+CROSSED := slow_cold_high fast_hot_low slow_cold_fast_passives fast_hot_slow_passives
+.PHONY: crossed
+crossed: all
+	@for bench in loop settle noise comparator memory; do for corner in $(CROSSED); do \
+	  signoff sim benches/crossed_corners.toml $$bench --corner $$corner | grep -E "^row|^$$bench"; \
+	done; done
