@@ -1,138 +1,172 @@
-v {xschem version=3.4.4 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=inp}
-C {devices/iopin.sym} -400 -540 0 0 {name=p4 lab=inn}
-C {devices/iopin.sym} -400 -520 0 0 {name=p5 lab=outp}
-C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=outn}
-C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=seln}
-C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=seln_b}
-C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=sels}
-C {devices/ipin.sym} -400 -420 0 0 {name=p10 lab=sels_b}
-C {devices/ipin.sym} -400 -400 0 0 {name=p11 lab=clr}
-C {devices/ipin.sym} -400 -380 0 0 {name=p12 lab=clr_b}
-T {ports} -400 -660 0 0 0.3 0.3 {}
-T {holding capacitors} 0 -680 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -560 0 0 {name=CHa model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -590 0 1 {name=l1 sig_type=std_logic lab=ya}
-C {devices/lab_pin.sym} 0 -530 0 1 {name=l2 sig_type=std_logic lab=xa}
-T {400 fF, gain CS/CH = 1/4} 60 -530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -560 0 0 {name=CHb model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -590 0 1 {name=l3 sig_type=std_logic lab=yb}
-C {devices/lab_pin.sym} 300 -530 0 1 {name=l4 sig_type=std_logic lab=xb}
-T {400 fF} 360 -530 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -380 0 0 {name=Cga model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -410 0 1 {name=l5 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 0 -350 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {bottom plate to substrate, estimate until extraction} 60 -350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 -380 0 0 {name=Cgb model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 300 -410 0 1 {name=l7 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 300 -350 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {normal access} 0 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=Mxa_inn l=0.4u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/iopin.sym} -160 -200 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -30 -200 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 100 -200 0 0 {name=p3 lab=seln}
+C {devices/ipin.sym} 230 -200 0 0 {name=p4 lab=seln_b}
+C {devices/ipin.sym} 360 -200 0 0 {name=p5 lab=sels}
+C {devices/ipin.sym} 490 -200 0 0 {name=p6 lab=sels_b}
+C {devices/ipin.sym} 620 -200 0 0 {name=p7 lab=clr}
+C {devices/ipin.sym} 750 -200 0 0 {name=p8 lab=clr_b}
+T {supplies and switch controls} -160 -260 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -160 0 0 1 {name=p9 lab=outp}
+C {devices/iopin.sym} -160 40 0 1 {name=p10 lab=inn}
+C {devices/iopin.sym} -160 80 0 1 {name=p11 lab=inp}
+C {devices/iopin.sym} -160 120 0 1 {name=p12 lab=outn}
+T {column buses in their mirror order} -160 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=Mxa_inn l=0.4u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.285p ps=4.36u pd=2.26u"}
-C {devices/lab_pin.sym} 20 -190 0 1 {name=l9 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l10 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} -20 -160 0 0 {name=l11 sig_type=std_logic lab=seln}
-C {devices/lab_pin.sym} 20 -160 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {input bus at VCM, two fingers share the bus-side drain to keep the input node small} 80 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=Mxb_inp l=0.4u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 80 260 0 0 {name=l13 sig_type=std_logic lab=seln}
+C {devices/lab_pin.sym} 120 260 0 1 {name=l14 sig_type=std_logic lab=vss}
+N 120 230 120 40 {}
+N 120 290 120 440 {}
+T {1.5/0.4 ng=2: L=0.4 gives the least R per um at VCM at} 20 310 0 0 0.2 0.2 {}
+T {slow_cold, so the bus side (shared drain) stays small} 20 326 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=Mya_inn l=0.4u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.285p ps=4.36u pd=2.26u"}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l13 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 -10 0 1 {name=l14 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} -20 -40 0 0 {name=l15 sig_type=std_logic lab=seln}
-C {devices/lab_pin.sym} 20 -40 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=Mya_outp_n l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 240 260 0 0 {name=l15 sig_type=std_logic lab=sels}
+C {devices/lab_pin.sym} 280 260 0 1 {name=l16 sig_type=std_logic lab=vss}
+N 280 230 280 40 {}
+N 280 290 280 380 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=Mya_outp_n l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.57p ad=1.02p ps=3.76u pd=7.36u"}
-C {devices/lab_pin.sym} 320 -190 0 1 {name=l17 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 320 -130 0 1 {name=l18 sig_type=std_logic lab=ya}
-C {devices/lab_pin.sym} 280 -160 0 0 {name=l19 sig_type=std_logic lab=seln}
-C {devices/lab_pin.sym} 320 -160 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -160 0 0 {name=Mya_outp_p l=0.4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 400 260 0 0 {name=l17 sig_type=std_logic lab=seln}
+C {devices/lab_pin.sym} 440 260 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 1 {name=Mya_outp_p l=0.4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=1.14p ps=13.36u pd=6.76u"}
-C {devices/lab_pin.sym} 480 -190 0 1 {name=l21 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 480 -130 0 1 {name=l22 sig_type=std_logic lab=ya}
-C {devices/lab_pin.sym} 440 -160 0 0 {name=l23 sig_type=std_logic lab=seln_b}
-C {devices/lab_pin.sym} 480 -160 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {output bus swings 0.19 to 0.79 V, Ron < 5.2 kOhm at typ} 280 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=Myb_outn_n l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 540 260 0 1 {name=l19 sig_type=std_logic lab=seln_b}
+C {devices/lab_pin.sym} 500 260 0 0 {name=l20 sig_type=std_logic lab=vdd}
+N 440 230 500 230 {}
+N 440 290 500 290 {}
+N 470 230 470 0 {}
+N 470 290 470 380 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=Mxa_outp_n l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.57p ad=1.02p ps=3.76u pd=7.36u"}
-C {devices/lab_pin.sym} 320 -70 0 1 {name=l25 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 320 -10 0 1 {name=l26 sig_type=std_logic lab=yb}
-C {devices/lab_pin.sym} 280 -40 0 0 {name=l27 sig_type=std_logic lab=seln}
-C {devices/lab_pin.sym} 320 -40 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -40 0 0 {name=Myb_outn_p l=0.4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 600 260 0 0 {name=l21 sig_type=std_logic lab=sels}
+C {devices/lab_pin.sym} 640 260 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 1 {name=Mxa_outp_p l=0.4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=1.14p ps=13.36u pd=6.76u"}
-C {devices/lab_pin.sym} 480 -70 0 1 {name=l29 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 480 -10 0 1 {name=l30 sig_type=std_logic lab=yb}
-C {devices/lab_pin.sym} 440 -40 0 0 {name=l31 sig_type=std_logic lab=seln_b}
-C {devices/lab_pin.sym} 480 -40 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {swapped access} 0 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=Mya_inn l=0.4u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.285p ps=4.36u pd=2.26u"}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l33 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l34 sig_type=std_logic lab=ya}
-C {devices/lab_pin.sym} -20 140 0 0 {name=l35 sig_type=std_logic lab=sels}
-C {devices/lab_pin.sym} 20 140 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Myb_inp l=0.4u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.285p ps=4.36u pd=2.26u"}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l37 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l38 sig_type=std_logic lab=yb}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l39 sig_type=std_logic lab=sels}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=Mxa_outp_n l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.57p ad=1.02p ps=3.76u pd=7.36u"}
-C {devices/lab_pin.sym} 320 110 0 1 {name=l41 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l42 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 280 140 0 0 {name=l43 sig_type=std_logic lab=sels}
-C {devices/lab_pin.sym} 320 140 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 140 0 0 {name=Mxa_outp_p l=0.4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=1.14p ps=13.36u pd=6.76u"}
-C {devices/lab_pin.sym} 480 110 0 1 {name=l45 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 480 170 0 1 {name=l46 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 440 140 0 0 {name=l47 sig_type=std_logic lab=sels_b}
-C {devices/lab_pin.sym} 480 140 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=Mxb_outn_n l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.57p ad=1.02p ps=3.76u pd=7.36u"}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l49 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 320 290 0 1 {name=l50 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l51 sig_type=std_logic lab=sels}
-C {devices/lab_pin.sym} 320 260 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 260 0 0 {name=Mxb_outn_p l=0.4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=1.14p ps=13.36u pd=6.76u"}
-C {devices/lab_pin.sym} 480 230 0 1 {name=l53 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 480 290 0 1 {name=l54 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 440 260 0 0 {name=l55 sig_type=std_logic lab=sels_b}
-C {devices/lab_pin.sym} 480 260 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {clear} 0 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=Mclr_a_n l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 740 260 0 1 {name=l23 sig_type=std_logic lab=sels_b}
+C {devices/lab_pin.sym} 700 260 0 0 {name=l24 sig_type=std_logic lab=vdd}
+N 640 230 700 230 {}
+N 640 290 700 290 {}
+N 670 230 670 0 {}
+N 670 290 670 440 {}
+T {TG 3/6 at L=0.4: at most 5 kOhm over VCM +-320 mV at slow_cold,} 400 140 0 0 0.2 0.2 {}
+T {so the access path stays near 15 kOhm with the input NMOS} 400 156 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 410 0 0 {name=CHa model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
+T {400 fF} 140 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 410 0 0 {name=Mclr_a_n l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l57 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l58 sig_type=std_logic lab=ya}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l59 sig_type=std_logic lab=clr}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 440 0 0 {name=Mclr_a_p l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 350 410 0 0 {name=l25 sig_type=std_logic lab=clr}
+C {devices/lab_pin.sym} 390 410 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 470 410 0 1 {name=Mclr_a_p l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 180 410 0 1 {name=l61 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 180 470 0 1 {name=l62 sig_type=std_logic lab=ya}
-C {devices/lab_pin.sym} 140 440 0 0 {name=l63 sig_type=std_logic lab=clr_b}
-C {devices/lab_pin.sym} 180 440 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {Ron < 11 kOhm at typ, clears in one phi1} -20 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=Mclr_b_n l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 490 410 0 1 {name=l27 sig_type=std_logic lab=clr_b}
+C {devices/lab_pin.sym} 450 410 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {clear 1/2 at L=0.3: 15 kOhm at most, one phi1 clears 400 fF} 330 480 0 0 0.2 0.2 {}
+T {at slow_cold; wider would add plate leakage at fast_hot} 330 496 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 470 0 0 {name=Cga model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 700 500 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {bottom plate to substrate, estimate} 720 480 0 0 0.2 0.2 {}
+N 100 380 200 380 {}
+N 200 380 280 380 {}
+N 280 380 390 380 {}
+N 390 380 450 380 {}
+N 450 380 470 380 {}
+N 470 380 720 380 {}
+C {devices/lab_wire.sym} 390 380 0 0 {name=w30 sig_type=std_logic lab=ya}
+N 100 440 120 440 {}
+N 120 440 200 440 {}
+N 200 440 390 440 {}
+N 390 440 450 440 {}
+N 450 440 670 440 {}
+N 670 440 700 440 {}
+N 700 440 720 440 {}
+C {devices/lab_wire.sym} 450 440 0 0 {name=w31 sig_type=std_logic lab=xa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 1 {name=Mxb_inp l=0.4u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.285p ps=4.36u pd=2.26u"}
+C {devices/lab_pin.sym} 1420 260 0 1 {name=l32 sig_type=std_logic lab=seln}
+C {devices/lab_pin.sym} 1380 260 0 0 {name=l33 sig_type=std_logic lab=vss}
+N 1380 230 1380 80 {}
+N 1380 290 1380 440 {}
+T {1.5/0.4 ng=2: L=0.4 gives the least R per um at VCM at} 1091.2 310 0 0 0.2 0.2 {}
+T {slow_cold, so the bus side (shared drain) stays small} 1098.3999999999999 326 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 260 0 1 {name=Myb_inp l=0.4u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.285p ps=4.36u pd=2.26u"}
+C {devices/lab_pin.sym} 1260 260 0 1 {name=l34 sig_type=std_logic lab=sels}
+C {devices/lab_pin.sym} 1220 260 0 0 {name=l35 sig_type=std_logic lab=vss}
+N 1220 230 1220 80 {}
+N 1220 290 1220 380 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 1 {name=Myb_outn_n l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.57p ad=1.02p ps=3.76u pd=7.36u"}
+C {devices/lab_pin.sym} 1100 260 0 1 {name=l36 sig_type=std_logic lab=seln}
+C {devices/lab_pin.sym} 1060 260 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 260 0 0 {name=Myb_outn_p l=0.4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=1.14p ps=13.36u pd=6.76u"}
+C {devices/lab_pin.sym} 960 260 0 0 {name=l38 sig_type=std_logic lab=seln_b}
+C {devices/lab_pin.sym} 1000 260 0 1 {name=l39 sig_type=std_logic lab=vdd}
+N 1060 230 1000 230 {}
+N 1060 290 1000 290 {}
+N 1030 230 1030 120 {}
+N 1030 290 1030 380 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 260 0 1 {name=Mxb_outn_n l=0.4u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.57p ad=1.02p ps=3.76u pd=7.36u"}
+C {devices/lab_pin.sym} 900 260 0 1 {name=l40 sig_type=std_logic lab=sels}
+C {devices/lab_pin.sym} 860 260 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=Mxb_outn_p l=0.4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.04p ad=1.14p ps=13.36u pd=6.76u"}
+C {devices/lab_pin.sym} 760 260 0 0 {name=l42 sig_type=std_logic lab=sels_b}
+C {devices/lab_pin.sym} 800 260 0 1 {name=l43 sig_type=std_logic lab=vdd}
+N 860 230 800 230 {}
+N 860 290 800 290 {}
+N 830 230 830 120 {}
+N 830 290 830 440 {}
+T {TG 3/6 at L=0.4: at most 5 kOhm over VCM +-320 mV at slow_cold,} 646.3999999999999 140 0 0 0.2 0.2 {}
+T {so the access path stays near 15 kOhm with the input NMOS} 689.5999999999999 156 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 410 0 0 {name=CHb model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
+T {400 fF} 1316.8 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1130 410 0 1 {name=Mclr_b_n l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} 520 410 0 1 {name=l65 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 520 470 0 1 {name=l66 sig_type=std_logic lab=yb}
-C {devices/lab_pin.sym} 480 440 0 0 {name=l67 sig_type=std_logic lab=clr}
-C {devices/lab_pin.sym} 520 440 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 440 0 0 {name=Mclr_b_p l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 1150 410 0 1 {name=l44 sig_type=std_logic lab=clr}
+C {devices/lab_pin.sym} 1110 410 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1030 410 0 0 {name=Mclr_b_p l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 680 410 0 1 {name=l69 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 680 470 0 1 {name=l70 sig_type=std_logic lab=yb}
-C {devices/lab_pin.sym} 640 440 0 0 {name=l71 sig_type=std_logic lab=clr_b}
-C {devices/lab_pin.sym} 680 440 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1010 410 0 0 {name=l46 sig_type=std_logic lab=clr_b}
+C {devices/lab_pin.sym} 1050 410 0 1 {name=l47 sig_type=std_logic lab=vdd}
+T {clear 1/2 at L=0.3: 15 kOhm at most, one phi1 clears 400 fF} 745.2 480 0 0 0.2 0.2 {}
+T {at slow_cold; wider would add plate leakage at fast_hot} 774.0 496 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 470 0 0 {name=Cgb model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 800 500 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {bottom plate to substrate, estimate} 528.0 480 0 0 0.2 0.2 {}
+N 1400 380 1300 380 {}
+N 1300 380 1220 380 {}
+N 1220 380 1110 380 {}
+N 1110 380 1050 380 {}
+N 1050 380 1030 380 {}
+N 1030 380 780 380 {}
+C {devices/lab_wire.sym} 1110 380 0 0 {name=w49 sig_type=std_logic lab=yb}
+N 1400 440 1380 440 {}
+N 1380 440 1300 440 {}
+N 1300 440 1110 440 {}
+N 1110 440 1050 440 {}
+N 1050 440 830 440 {}
+N 830 440 800 440 {}
+N 800 440 780 440 {}
+C {devices/lab_wire.sym} 1050 440 0 0 {name=w50 sig_type=std_logic lab=xb}
+N -160 0 470 0 {}
+N 470 0 670 0 {}
+N 670 0 1660 0 {}
+N -160 40 120 40 {}
+N 120 40 280 40 {}
+N 280 40 1660 40 {}
+N -160 80 1220 80 {}
+N 1220 80 1380 80 {}
+N 1380 80 1660 80 {}
+N -160 120 830 120 {}
+N 830 120 1030 120 {}
+N 1030 120 1660 120 {}
