@@ -10,11 +10,11 @@ load hold_array -silent
 # parallel single-finger devices of at most 2 um, so that every device fits the row.
 set ch 16.28
 set size {
-    in_n  {sg13_lv_nmos 1.5 0.4}
+    in_n  {sg13_lv_nmos 1.6 0.4}
     tg_n  {sg13_lv_nmos 3.0 0.4}
-    tg_p  {sg13_lv_pmos 6.0 0.4}
-    clr_n {sg13_lv_nmos 1.0 0.3}
-    clr_p {sg13_lv_pmos 2.0 0.3}
+    tg_p  {sg13_lv_pmos 5.0 0.3}
+    clr_n {sg13_lv_nmos 0.5 0.3}
+    clr_p {sg13_lv_pmos 1.0 0.3}
 }
 set widest 2.0
 
@@ -76,25 +76,58 @@ proc track {y x1 x2} {
     rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
-# a device terminal reaches its track through metal3
+# a wire in metal3 from a metal2 pad to a track
 proc jumper {x y_from y_to} {
-    stack $x $y_from 2 3
+    set lean [expr {$y_to > $y_from ? 0.1 : -0.1}]
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$x - 0.2}] [expr {$y_from + $lean - 0.2}] [expr {$x + 0.2}] [expr {$y_from + $lean + 0.2}]
+    }
+    square via2 $x $y_from 0.1
     rect metal3 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] $y_to
     stack $x $y_to 2 3
 }
 
-# one generated device of each kind, placed later by getcell
+# A source or drain leaves its device through via1 and a metal2 pad that sits a little above the
+# terminal, away from the gate contact below it, which short devices bring close.
+proc terminal {x y} {
+    square via1 $x $y 0.1
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+}
+
+# one generated device of each kind, placed later by getcell; its pins are read from the labels that
+# the generator writes, in the device's own coordinates
+proc pins {def} {
+    load $def
+    save $def
+    load hold_array
+    set scale 1.0
+    set found {}
+    set file [open $def.mag]
+    while {[gets $file line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {double($a) / $b}] }
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> x1 y1 x2 y2 name]} {
+            dict set found $name [list [expr {($x1 + $x2) * $scale * 0.005}] [expr {($y1 + $y2) * $scale * 0.005}]]
+        }
+    }
+    close $file
+    return $found
+}
+
+cd $out
 foreach {kind spec} $size {
     lassign $spec model width length
     set count [expr {int(ceil($width / $widest - 1e-9))}]
     box 0 0 0 0
-    magic::gencell sg13g2::$model gen_$kind w [expr {$width / $count}] l $length nf 1 topc 0
+    magic::gencell sg13g2::$model gen_$kind w [expr {$width / $count}] l $length nf 1 topc 0 viasrc 0 viadrn 0
+    set def [file tail [instance list celldef gen_$kind]]
     select cell gen_$kind
-    lassign [box values] x1 y1 x2 y2
-    dict set device $kind [dict create def [file tail [instance list celldef gen_$kind]] count $count \
-        half_x [expr {($x2 - $x1) / 2.0}] half_y [expr {($y2 - $y1) / 2.0}] \
-        pin [expr {$length / 2.0 + 0.19}] gate [expr {$width / $count / 2.0 + 0.22}]]
     delete
+    set found [pins $def]
+    lassign [dict get $found D] drain_x drain_y
+    lassign [dict get $found S] source_x source_y
+    lassign [dict get $found G] gate_x gate_y
+    dict set device $kind [dict create def $def count $count pin [expr {abs($source_x)}] \
+        offset $source_y gate [expr {$source_y - $gate_y}]]
 }
 
 # x of every item of the left half
@@ -174,17 +207,16 @@ proc hold_cell {index} {
             lassign $item kind x gate drain source
             set xd [expr {$side * -$x}]
             set pin [expr {$side * [dict get $device $kind pin]}]
-            set llx [um [expr {$xd - [dict get $device $kind half_x]}]]
-            set lly [um [expr {$y - [dict get $device $kind half_y]}]]
-            box $llx $lly $llx $lly
-            getcell [dict get $device $kind def]
+            getcell [dict get $device $kind def] child 0 [um [dict get $device $kind offset]] parent [um $xd] [um $y]
             set yg [expr {$y - [dict get $device $kind gate]}]
             rect metal2 [expr {$xd - 0.1}] [expr {$yg - 0.65}] [expr {$xd + 0.1}] $yg
             jumper $xd [expr {$yg - 0.65}] [expr {$base + [dict get $track_y $gate]}]
+            terminal [expr {$xd + $pin}] $y
+            terminal [expr {$xd - $pin}] $y
             if {$drain in {in out}} {
                 set xb [expr {$xd + $side * 0.6}]
-                rect metal2 [expr {$xd + $pin}] [expr {$y - 0.2}] [expr {$xb + $side * 0.2}] [expr {$y + 0.2}]
-                jumper $xb $y [expr {$base + [dict get $track_y $drain]}]
+                rect metal2 [expr {$xd + $pin}] [expr {$y - 0.1}] [expr {$xb + $side * 0.2}] [expr {$y + 0.3}]
+                jumper $xb [expr {$y + 0.1}] [expr {$base + [dict get $track_y $drain]}]
             } else {
                 jumper [expr {$xd + $pin}] $y [expr {$base + [dict get $track_y $drain]}]
             }
@@ -270,6 +302,5 @@ for {set index 0} {$index < $cells} {incr index} {
     }
 }
 
-cd $out
 writeall force
 quit -noprompt
