@@ -10,7 +10,7 @@ xmoc ibias ref_top out_mid 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p p
 xmom out_mid ref_mid 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vcm reference, high impedance and decoupled
-vvcm vcm_source 0 {0.45*vdd}
+vvcm vcm_source 0 {0.5*vdd}
 rvcm vcm_source vcm 20k
 cvcm vcm 0 2p
 
@@ -38,9 +38,14 @@ iinjn 0 inn dc 0 ac 0 180
 xchp busn outp cap_cmim w=16.3u l=16.3u m=1
 xchn busp outn cap_cmim w=16.3u l=16.3u m=1
 
-* The floating buses get their DC level through inductors that are open above 1 Hz.
-lbusp outp busn 1e12
-lbusn outn busp 1e12
+* The floating buses get their DC level through inductors that are open above 1 Hz. They carry
+* only the differential output and hold the bus common mode at vcm, where phi1e leaves it. With a
+* DC path for the output common mode as well, the operating point settles with the pair off and
+* the outputs at ground.
+ebusp busp_dc 0 vol='v(vcm) - 0.5*(v(outp) - v(outn))'
+ebusn busn_dc 0 vol='v(vcm) + 0.5*(v(outp) - v(outn))'
+lbusp busn_dc busn 1e12
+lbusn busp_dc busp 1e12
 
 * sampling capacitors, input plates shorted in phi2
 xcsp busp cs_short cap_cmim w=8.1u l=8.1u m=1
@@ -128,6 +133,24 @@ let gain = db(ac1.aota[0])
 echo "gain_db = $&gain"
 echo "pm_deg = $&pm"
 echo "cm_pm_deg = $&cmpm"
+
+* gain at full scale
+* The DC loop holds the outputs 300 mV either side of the common mode, and the slope at 1 Hz is
+* read for each sign of the swing.
+alter @icmp[acmag] = 0
+alter @icmn[acmag] = 0
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+alter vinjp dc = 0.3
+alter vinjn dc = -0.3
+ac dec 1 1 10
+let fs = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+alter vinjp dc = -0.3
+alter vinjn dc = 0.3
+ac dec 1 1 10
+let fs = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let gain_fs = min(ac5.fs[0], ac6.fs[0])
+echo "gain_fs_db = $&gain_fs"
 .endc
 
 .end

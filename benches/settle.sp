@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 
-* bias block: 10 uA in, 10 uA out of the OTA, vcm = 0.45 VDD
+* bias block: 10 uA in, 10 uA out of the OTA, vcm = VDD/2
 iref vdd ref 10u
 xbias vdd 0 ref ibias vcm bias
 
@@ -68,10 +68,10 @@ xarr vdd 0 inp inn outp outn
 * Cell 3 starts with 300 mV on each capacitor, 600 mV differential. In phi1 the first stage
 * has no DC feedback, and the operating point does not converge there, so the transient
 * starts from these initial conditions instead.
-.ic v(xarr.xc3.xa)={0.45*vdd} v(xarr.xc3.ya)={0.45*vdd+0.3}
-.ic v(xarr.xc3.xb)={0.45*vdd} v(xarr.xc3.yb)={0.45*vdd-0.3}
+.ic v(xarr.xc3.xa)={0.5*vdd} v(xarr.xc3.ya)={0.5*vdd+0.3}
+.ic v(xarr.xc3.xb)={0.5*vdd} v(xarr.xc3.yb)={0.5*vdd-0.3}
 * the MIM model's inner node sits behind its series resistor and needs its own start value
-.ic v(xarr.xc3.xcha.1)={0.45*vdd+0.3} v(xarr.xc3.xchb.1)={0.45*vdd-0.3}
+.ic v(xarr.xc3.xcha.1)={0.5*vdd+0.3} v(xarr.xc3.xchb.1)={0.5*vdd-0.3}
 
 * sampling capacitors with their input plates shorted (a zero sample)
 xcsp inp cs_short cap_cmim w=8.1u l=8.1u m=1
