@@ -53,8 +53,12 @@ xcb vdd 0 inp inn outp outn vcm cben cben_b cben cben_b 0 vdd 0 vdd cben cben_b 
 + cben cben_b fl cb_bank
 
 * The buses float in phi2, so DC feedback from the outputs comes through inductors open in the band.
-ldcp outp inn 1e12
-ldcn outn inp 1e12
+* They pass only the differential output and hold the bus common mode at vcm, as phi1e leaves it,
+* because with a DC path for the common mode the operating point settles with the pair off.
+ednp dcp 0 vol='v(vcm) + 0.5*(v(outp) - v(outn))'
+ednn dcn 0 vol='v(vcm) - 0.5*(v(outp) - v(outn))'
+ldcp dcp inn 1e12
+ldcn dcn inp 1e12
 
 * The SC CMFB has no DC path in phi2: its settled state is imposed through an inductor open in AC.
 ecmfb cmfb_dc 0 vol='v(xota.cmfb_bias) + 0.5*(v(outp)+v(outn)) - v(vcm)'
@@ -108,11 +112,13 @@ alter rdrp resistance = 1e-3
 alter vdrn acmag = 1
 alter vdrp acmag = 1
 alter vdrp acphase = 180
-* 10 and 20 MHz, where the island reads flat to 0.2 %. Below, the OTA (open loop in phi1, its
-* outputs shorted) lifts its input pair's drains and adds Miller capacitance that holds almost no
-* reset noise: 16 fF at 1 MHz. Above, the switches and the pixel resistance cut CS off (0.3 % low
-* at 20 MHz). ngspice's ac lin 2 gives one point, so three are run and the middle one is unused.
-ac lin 3 10meg 20meg
+* 2 and 4 MHz, on the island's plateau. A sweep at typical, with the hold-cell switches at
+* L = 0.3 um, reads 220.2 fF at 0.1 MHz, 220.1 fF at 2 MHz and 219.9 fF at 4 MHz, while CS reads
+* 99.95 fF. Above about 10 MHz the switches and the pixel resistance start to cut CS off (0.15 % at
+* 10 MHz, 0.45 % at 20 MHz), and the island falls with them. The phi1 mid short holds the pair's
+* drains still, so the input capacitance no longer rises toward low frequencies. ngspice's ac lin 2
+* gives one point, so three are run and the middle one is unused.
+ac lin 3 2meg 4meg
 * admittances per side in differential mode: bus current, and the pixel current through CS
 let v_diff = v(inn) - v(inp)
 let y_island = (i(vdrp) - i(vdrn)) / v_diff
