@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {NMOS-input two-stage Miller OTA. The first stage sets its own mid common mode through M9/M10;} -1200 -520 0 0 0.25 0.25 {}
-T {the SC CMFB below sets the output common mode through M13/M14. In phi1 the outputs and the mids are shorted.} -1200 -490 0 0 0.25 0.25 {}
+T {NMOS-input two-stage Miller OTA. The first stage sets its own mid common mode through M9/M10,} -1200 -520 0 0 0.25 0.25 {}
+T {and the SC CMFB below sets the output common mode through M13/M14. In phi1 the outputs and the mids are shorted.} -1200 -490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -330 0 0 {name=Mb1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=6.36p ad=4.56p ps=38.12u pd=25.52u"}
-T {10 uA diode, wide: low Vsg} -1190 -290 0 0 0.2 0.2 {}
+T {10 uA diode, wide for a low Vsg that} -1190 -290 0 0 0.2 0.2 {}
 T {leaves the bias mirror headroom} -1190 -270 0 0 0.2 0.2 {}
 N -1120 -330 -1120 -280 {}
 N -1120 -280 -1080 -280 {}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -860 -240 0 1 {name=l5 sig_type=std_logic lab=vcasn}
 T {2 uA into Mb5} -850 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -780 -330 0 0 {name=Mb7 l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.51p ps=3.68u pd=3.68u"}
-T {vcasp diode: about} -750 -290 0 0 0.2 0.2 {}
+T {vcasp diode, about} -750 -290 0 0 0.2 0.2 {}
 T {0.2 V below VDD - Vsg(M7)} -750 -270 0 0 0.2 0.2 {}
 N -800 -330 -800 -280 {}
 N -800 -280 -760 -280 {}
@@ -50,14 +50,14 @@ C {devices/lab_pin.sym} -700 0 0 0 {name=l7 sig_type=std_logic lab=vcasp}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 330 0 0 {name=Mtail l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=16.7p ad=15.2p ps=96.68u pd=86.08u"}
 C {devices/lab_pin.sym} -40 330 0 0 {name=l8 sig_type=std_logic lab=nbias}
-T {8x Mb3, 60 uA at typ; wide, so it keeps 0.09 V at slow_cold} 30 370 0 0 0.2 0.2 {}
+T {8x Mb3 for 60 uA at typ, wide to keep 0.09 V at slow_cold} 30 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 230 0 1 {name=Mb5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 N 100 230 100 200 {}
 N 100 200 60 200 {}
 C {devices/lab_pin.sym} 100 200 0 0 {name=l9 sig_type=std_logic lab=vcasn}
-T {short, high-Vt diode on the tail:} 110 240 0 0 0.2 0.2 {}
-T {vcasn = tail + 0.52 V, 0.2 V on the pair} 110 260 0 0 0.2 0.2 {}
+T {short, high-Vt diode on the tail} 110 240 0 0 0.2 0.2 {}
+T {puts vcasn 0.52 V above it, 0.2 V on the pair} 110 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -330 0 1 {name=M7 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=9.1p ad=7.6p ps=53.64u pd=43.04u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -230 0 1 {name=M5 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -179,14 +179,14 @@ N 0 260 0 300 {}
 N 60 260 0 260 {}
 C {devices/lab_pin.sym} 60 230 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {M7/M8: L = 0.5 as M11/M12; wide, so mid sits high enough} -250 -380 0 0 0.18 0.18 {}
+T {M7/M8: L = 0.5 as in M11/M12, wide to lift mid} -250 -380 0 0 0.18 0.18 {}
 T {for the NMOS stack at slow_hot} -250 -360 0 0 0.18 0.18 {}
-T {M5/M6: wide, low VDSAT: the load and cascode share} -250 -185 0 0 0.18 0.18 {}
-T {the Vsg of M7 at fast_hot} -250 -165 0 0 0.18 0.18 {}
-T {M3/M4: wide, low VDSAT: pair and cascode share} -250 -20 0 0 0.18 0.18 {}
-T {0.37 V at slow_hot} -250 0 0 0 0.18 0.18 {}
-T {M1/M2: 20/0.2, gate about 30 fF a side for} -250 95 0 0 0.18 0.18 {}
-T {the island; 29 uA and 0.63 mS at typ} -250 115 0 0 0.18 0.18 {}
+T {M5/M6: wide for a low VDSAT, since the load and} -250 -185 0 0 0.18 0.18 {}
+T {cascode share the Vsg of M7 at fast_hot} -250 -165 0 0 0.18 0.18 {}
+T {M3/M4: wide for a low VDSAT, since pair and cascode} -250 -20 0 0 0.18 0.18 {}
+T {share 0.49 V at slow_hot} -250 0 0 0 0.18 0.18 {}
+T {M1/M2: 20/0.2, gate about 30 fF a side to keep} -250 95 0 0 0.18 0.18 {}
+T {the island small, 29 uA and 0.63 mS at typ} -250 115 0 0 0.18 0.18 {}
 T {M9/M10: about 2 MOhm each,} -110 -200 0 0 0.18 0.18 {}
 T {mid common mode to the load gate} -110 -180 0 0 0.18 0.18 {}
 T {C1/C2: 100 fF, keep the} -110 30 0 0 0.18 0.18 {}
