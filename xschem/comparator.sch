@@ -119,26 +119,6 @@ N -980 -490 -940 -490 {}
 N -940 -490 -880 -490 {}
 N -880 -490 -780 -490 {}
 N -780 -490 -740 -490 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 -270 0 0 {name=MSp1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 -270 0 0 {name=MSp2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} -560 -270 0 0 {name=l13 sig_type=std_logic lab=swap_b}
-C {devices/lab_pin.sym} -440 -270 0 0 {name=l14 sig_type=std_logic lab=swap}
-C {devices/lab_pin.sym} -520 -270 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -400 -270 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -1300 330 0 0 {name=CSn1
 model=cap_cmim
 w=5.4e-6
@@ -254,43 +234,11 @@ N -980 490 -940 490 {}
 N -940 490 -880 490 {}
 N -880 490 -780 490 {}
 N -780 490 -740 490 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 270 2 1 {name=MSn1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 270 2 1 {name=MSn2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} -560 270 0 0 {name=l29 sig_type=std_logic lab=swap_b}
-C {devices/lab_pin.sym} -440 270 0 0 {name=l30 sig_type=std_logic lab=swap}
-C {devices/lab_pin.sym} -520 270 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -400 270 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {Cs 2 units a side, 89 fF: keeps the load on outp and outn under 100 fF} -1320 -490 0 0 0.15 0.15 {}
 T {Cr 4 units a side, twice Cs: threshold at 4 (vref - vcm)} -1320 -470 0 0 0.15 0.15 {}
 T {top plates on np and nn, bottom plates driven} -1320 -450 0 0 0.15 0.15 {}
 T {TGs 4/0.13: vcm sits in the dead zone of both types at slow_cold} -1000 -640 0 0 0.15 0.15 {}
 T {reset 1/0.13: little charge, equal on both sides} -760 -250 0 0 0.15 0.15 {}
-T {swap 1/0.13 NMOS only: nodes stay within 0.1 to 0.6 V} -580 -350 0 0 0.15 0.15 {}
-N -520 -240 -520 -60 {}
-N -520 -60 -400 -60 {}
-N -400 -60 -300 -60 {}
-C {devices/lab_wire.sym} -520 -240 0 0 {name=w5 sig_type=std_logic lab=gp}
-N -400 240 -400 -60 {}
-N -400 -240 -340 -240 {}
-N -340 -240 -340 60 {}
-N -340 60 -300 60 {}
-C {devices/lab_wire.sym} -400 -240 0 0 {name=w6 sig_type=std_logic lab=gn}
-N -520 240 -520 60 {}
-N -520 60 -340 60 {}
 C {sg13g2_pr/rhigh.sym} -950 -190 0 0 {name=R1
 w=0.5e-6
 l=100e-6
@@ -341,9 +289,6 @@ C {devices/lab_wire.sym} -950 0 0 0 {name=w7 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -860 60 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {bias = vdd / 4 at 1 uA: the preamp pair needs its gates low,} -1160 110 0 0 0.15 0.15 {}
 T {and np, nn stay 0.1 V clear of vss after the reference flip} -1160 130 0 0 0.15 0.15 {}
-N -300 -60 -240 -60 {}
-N -240 -60 -240 -270 {}
-N -300 60 -260 60 {}
 N -240 -270 -120 -270 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -270 0 0 {name=MA1
 l=1u
@@ -364,8 +309,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=6.36p ad=4.56
 C {devices/lab_pin.sym} -80 -270 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 -270 0 0 {name=l37 sig_type=std_logic lab=vdd}
 N 120 -270 140 -270 {}
-C {devices/lab_pin.sym} 140 -270 0 1 {name=l38 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} -260 60 0 1 {name=l39 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 140 -270 0 1 {name=l38 sig_type=std_logic lab=nn}
 N -80 -300 0 -300 {}
 N 0 -300 80 -300 {}
 C {devices/lab_wire.sym} -80 -300 0 0 {name=w8 sig_type=std_logic lab=ptail}
@@ -476,12 +420,8 @@ C {devices/lab_pin.sym} 720 -170 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 -170 0 0 {name=l48 sig_type=std_logic lab=vdd}
 N -80 -225 -140 -225 {}
 N -140 -225 -140 160 {}
-N -140 160 660 160 {}
-N 660 160 660 -170 {}
 N 660 -170 680 -170 {}
 C {devices/lab_wire.sym} -140 -225 0 0 {name=w11 sig_type=std_logic lab=ap}
-N 80 -225 940 -225 {}
-N 940 -225 940 -170 {}
 N 940 -170 920 -170 {}
 C {devices/lab_wire.sym} 940 -225 0 0 {name=w12 sig_type=std_logic lab=an}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -90 0 0 {name=M3
@@ -696,3 +636,66 @@ C {devices/opin.sym} 2150 160 0 0 {name=p12 lab=dec}
 N 2090 160 2150 160 {}
 T {xp high: np above nn with swap low. The NAND2s un-swap,} 1540 -360 0 0 0.15 0.15 {}
 T {and both latch nodes low in reset leave the SR latch holding} 1540 -340 0 0 0.15 0.15 {}
+N -400 -300 -240 -300 {}
+N -240 -300 -240 -270 {}
+N -400 300 -340 300 {}
+C {devices/lab_pin.sym} -340 300 0 1 {name=l39 sig_type=std_logic lab=nn}
+N -140 160 560 160 {}
+N 560 160 560 310 {}
+N 560 310 660 310 {}
+N 660 310 880 310 {}
+N 80 -225 1040 -225 {}
+N 1040 -225 1040 430 {}
+N 960 430 1040 430 {}
+N 740 430 960 430 {}
+N 660 -170 660 250 {}
+N 660 250 740 250 {}
+N 740 250 740 370 {}
+N 940 -170 940 250 {}
+N 880 250 940 250 {}
+N 940 250 960 250 {}
+N 960 250 960 370 {}
+C {devices/lab_wire.sym} 700 250 0 0 {name=w5 sig_type=std_logic lab=lp}
+C {devices/lab_wire.sym} 920 250 0 0 {name=w6 sig_type=std_logic lab=ln}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 280 0 0 {name=MSp1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 620 280 0 0 {name=gMSp1 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 660 280 0 1 {name=bMSp1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 280 0 0 {name=MSp2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 840 280 0 0 {name=gMSp2 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 880 280 0 1 {name=bMSp2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MSn2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 700 400 0 0 {name=gMSn2 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 740 400 0 1 {name=bMSn2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 400 0 0 {name=MSn1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 920 400 0 0 {name=gMSn1 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 960 400 0 1 {name=bMSn1 sig_type=std_logic lab=vss}
+T {swap 1/0.13 NMOS after the preamp: ap and an sit near 0.3 V and RL drives them,} 560 470 0 0 0.15 0.15 {}
+T {so the swap moves no charge between floating nodes} 560 490 0 0 0.15 0.15 {}
