@@ -70,15 +70,15 @@ C {devices/lab_pin.sym} -820 -270 0 0 {name=l1 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} -780 -270 0 1 {name=l2 sig_type=std_logic lab=vss}
 N -780 -240 -780 0 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -520 0 0 {name=MTp1N
-l=0.13u
-w=4u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -920 -520 0 1 {name=MTp1P
-l=0.13u
+l=0.3u
 w=4u
 ng=1
 m=1
@@ -93,15 +93,15 @@ C {devices/lab_pin.sym} -900 -520 0 1 {name=l5 sig_type=std_logic lab=td_b}
 C {devices/lab_pin.sym} -980 -520 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -940 -520 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -520 0 0 {name=MTp2N
-l=0.13u
-w=4u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -520 0 1 {name=MTp2P
-l=0.13u
+l=0.3u
 w=4u
 ng=1
 m=1
@@ -185,15 +185,15 @@ C {devices/lab_pin.sym} -820 270 0 0 {name=l17 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} -780 270 0 1 {name=l18 sig_type=std_logic lab=vss}
 N -780 240 -780 0 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 520 2 1 {name=MTn1N
-l=0.13u
-w=4u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -920 520 2 0 {name=MTn1P
-l=0.13u
+l=0.3u
 w=4u
 ng=1
 m=1
@@ -208,15 +208,15 @@ C {devices/lab_pin.sym} -900 520 0 1 {name=l21 sig_type=std_logic lab=td_b}
 C {devices/lab_pin.sym} -980 520 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -940 520 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 520 2 1 {name=MTn2N
-l=0.13u
-w=4u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 520 2 0 {name=MTn2P
-l=0.13u
+l=0.3u
 w=4u
 ng=1
 m=1
@@ -237,7 +237,8 @@ N -780 490 -740 490 {}
 T {Cs 2 units a side, 89 fF: keeps the load on outp and outn under 100 fF} -1320 -490 0 0 0.15 0.15 {}
 T {Cr 4 units a side, twice Cs: threshold at 4 (vref - vcm)} -1320 -470 0 0 0.15 0.15 {}
 T {top plates on np and nn, bottom plates driven} -1320 -450 0 0 0.15 0.15 {}
-T {TGs 4/0.13: vcm sits in the dead zone of both types at slow_cold} -1000 -640 0 0 0.15 0.15 {}
+T {TGs N 2/0.3, P 4/0.3: under 7.6 kOhm from 0.1 to 1.1 V at slow_cold, where 4/0.13} -1000 -660 0 0 0.15 0.15 {}
+T {left vcm = vdd/2 in the dead zone of both types} -1000 -640 0 0 0.15 0.15 {}
 T {reset 1/0.13: little charge, equal on both sides} -760 -250 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} -950 -190 0 0 {name=R1
 w=0.5e-6
@@ -536,8 +537,8 @@ C {devices/lab_pin.sym} 1100 -100 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l62 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 -30 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {M1, M2 8/0.5: 1.6 mV pair sigma, 0.3 mV at the preamp input} 620 -560 0 0 0.15 0.15 {}
-T {M3 to M6 4 um2 each: their mismatch reaches the input divided by the preamp gain only} 620 -540 0 0 0.15 0.15 {}
+T {M1, M2 8/0.5: 1.6 mV pair sigma, under 0.1 mV at np after both gain stages} 620 -560 0 0 0.15 0.15 {}
+T {M3 to M6 4 um2 each: their mismatch reaches np divided by the gain of both stages} 620 -540 0 0 0.15 0.15 {}
 T {MT 8/0.13: tail switch, off while clk is low} 620 -520 0 0 0.15 0.15 {}
 T {resets 1/0.13: pull dp, dn, xp, xn to vss while clk is low} 960 100 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 540 -700 0 0 {name=p3 lab=clk}
@@ -648,10 +649,8 @@ N 80 -225 1040 -225 {}
 N 1040 -225 1040 430 {}
 N 960 430 1040 430 {}
 N 740 430 960 430 {}
-N 660 -170 660 250 {}
 N 660 250 740 250 {}
 N 740 250 740 370 {}
-N 940 -170 940 250 {}
 N 880 250 940 250 {}
 N 940 250 960 250 {}
 N 960 250 960 370 {}
@@ -665,7 +664,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} 620 280 0 0 {name=gMSp1 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 620 280 0 0 {name=gMSp1 sig_type=std_logic lab=swap}
 C {devices/lab_pin.sym} 660 280 0 1 {name=bMSp1 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 280 0 0 {name=MSp2
 l=0.13u
@@ -675,7 +674,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} 840 280 0 0 {name=gMSp2 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 840 280 0 0 {name=gMSp2 sig_type=std_logic lab=swap_b}
 C {devices/lab_pin.sym} 880 280 0 1 {name=bMSp2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MSn2
 l=0.13u
@@ -685,7 +684,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} 700 400 0 0 {name=gMSn2 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 700 400 0 0 {name=gMSn2 sig_type=std_logic lab=swap_b}
 C {devices/lab_pin.sym} 740 400 0 1 {name=bMSn2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 400 0 0 {name=MSn1
 l=0.13u
@@ -695,7 +694,72 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} 920 400 0 0 {name=gMSn1 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 920 400 0 0 {name=gMSn1 sig_type=std_logic lab=swap}
 C {devices/lab_pin.sym} 960 400 0 1 {name=bMSn1 sig_type=std_logic lab=vss}
-T {swap 1/0.13 NMOS after the preamp: ap and an sit near 0.3 V and RL drives them,} 560 470 0 0 0.15 0.15 {}
-T {so the swap moves no charge between floating nodes} 560 490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MC1
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 1 {name=MC2
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 510 0 1 {name=MC0
+l=1u
+w=12u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.88p ad=2.88p ps=17.44u pd=17.44u"}
+C {devices/lab_pin.sym} 720 600 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 480 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 510 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 840 510 0 1 {name=l85 sig_type=std_logic lab=pbias}
+N 800 540 800 570 {}
+N 720 570 880 570 {}
+C {devices/lab_wire.sym} 760 570 0 0 {name=w21 sig_type=std_logic lab=qtail}
+N 600 250 660 250 {}
+N 600 250 600 600 {}
+N 600 600 680 600 {}
+N 960 250 1000 250 {}
+N 1000 250 1000 600 {}
+N 1000 600 920 600 {}
+C {sg13g2_pr/rhigh.sym} 720 660 0 0 {name=RL3
+w=2e-6
+l=65e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rhigh.sym} 880 660 0 0 {name=RL4
+w=2e-6
+l=65e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 720 690 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 690 0 0 {name=l87 sig_type=std_logic lab=vss}
+N 720 630 640 630 {}
+N 880 630 960 630 {}
+C {devices/lab_pin.sym} 640 630 0 0 {name=l88 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 960 630 0 1 {name=l89 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 660 -170 0 0 {name=l90 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 940 -170 0 1 {name=l91 sig_type=std_logic lab=bn}
+T {swap between the two gain stages: ap and an sit near 0.3 V and RL drives them,} 1080 260 0 0 0.15 0.15 {}
+T {so the swap shares no charge with a floating node. Switches 1/0.13 NMOS.} 1080 280 0 0 0.15 0.15 {}
+T {Stage 2 inverts, so swap low crosses ap and an.} 1080 300 0 0 0.15 0.15 {}
+T {MC1, MC2 8/1: second gain stage, so the latch offset reaches np divided by about 25;} 1080 560 0 0 0.15 0.15 {}
+T {1.1 mV pair sigma, 0.2 mV at np. MC0 like MA0, RL3, RL4 like RL1, RL2: same output level} 1080 580 0 0 0.15 0.15 {}
