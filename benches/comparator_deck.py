@@ -4,7 +4,7 @@ import sys
 
 # sequencer timing of a trial read, from the fall of track
 clock = 31.25
-reset = 40.0
+reset = 100.0
 read_start = 5 * clock
 read_ramp = 20.0
 strobe_one = 7.5 * clock

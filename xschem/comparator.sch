@@ -68,7 +68,6 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 C {devices/lab_pin.sym} -820 -270 0 0 {name=l1 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} -780 -270 0 1 {name=l2 sig_type=std_logic lab=vss}
-N -780 -240 -780 0 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -520 0 0 {name=MTp1N
 l=0.3u
 w=2u
@@ -183,7 +182,6 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 C {devices/lab_pin.sym} -820 270 0 0 {name=l17 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} -780 270 0 1 {name=l18 sig_type=std_logic lab=vss}
-N -780 240 -780 0 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 520 2 1 {name=MTn1N
 l=0.3u
 w=2u
@@ -240,56 +238,11 @@ T {top plates on np and nn, bottom plates driven} -1320 -450 0 0 0.15 0.15 {}
 T {TGs N 2/0.3, P 4/0.3: under 7.6 kOhm from 0.1 to 1.1 V at slow_cold, where 4/0.13} -1000 -660 0 0 0.15 0.15 {}
 T {left vcm = vdd/2 in the dead zone of both types} -1000 -640 0 0 0.15 0.15 {}
 T {reset 1/0.13: little charge, equal on both sides} -760 -250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} -950 -190 0 0 {name=R1
-w=0.5e-6
-l=100e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} -950 -110 0 0 {name=R2
-w=0.5e-6
-l=100e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} -950 -40 0 0 {name=R3
-w=0.5e-6
-l=100e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} -950 40 0 0 {name=R4
-w=0.5e-6
-l=100e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N -950 -160 -950 -140 {}
-N -950 -80 -950 -70 {}
-N -950 -10 -950 0 {}
-N -950 0 -950 10 {}
-C {devices/lab_pin.sym} -950 -220 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -950 70 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -860 30 0 0 {name=CB
-model=cap_cmim
-w=5.4e-6
-l=5.4e-6
-m=4
-spiceprefix=X}
-N -950 0 -860 0 {}
-N -860 0 -780 0 {}
-C {devices/lab_wire.sym} -950 0 0 0 {name=w7 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} -860 60 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {bias = vdd / 4 at 1 uA: the preamp pair needs its gates low,} -1160 110 0 0 0.15 0.15 {}
-T {and np, nn stay 0.1 V clear of vss after the reference flip} -1160 130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -780 -240 0 1 {name=l33 sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} -780 240 0 1 {name=l34 sig_type=std_logic lab=an}
+T {np and nn reset from ap and an: while track is high the preamp closes a loop of gain 5} -1160 110 0 0 0.15 0.15 {}
+T {around itself, so np - nn stores its offset and about 1/6 of it is left at the compare.} -1160 130 0 0 0.15 0.15 {}
+T {It also sets np and nn near 0.27 V, where the PMOS pair has its gates low enough.} -1160 150 0 0 0.15 0.15 {}
 N -240 -270 -120 -270 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -270 0 0 {name=MA1
 l=1u
@@ -352,16 +305,16 @@ N 0 -420 200 -420 {}
 N 0 -400 0 -420 {}
 N 200 -400 200 -420 {}
 C {sg13g2_pr/rhigh.sym} -80 -180 0 0 {name=RL1
-w=2e-6
-l=65e-6
+w=4e-6
+l=130e-6
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 80 -180 0 0 {name=RL2
-w=2e-6
-l=65e-6
+w=4e-6
+l=130e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -382,8 +335,8 @@ T {MA1, MA2 24/1: 0.6 mV VT sigma for the pair,} -420 -560 0 0 0.15 0.15 {}
 T {gate area near the optimum against the 270 fF node} -420 -540 0 0 0.15 0.15 {}
 T {MA0 3 x 4/1, MB 4/1: tail 3 times the reference, 12 uA at typ} -420 -520 0 0 0.15 0.15 {}
 T {RB 0.5/54: (vdd - VSG) / RB, starts with the supply} -420 -500 0 0 0.15 0.15 {}
-T {RL 2/65: 45 kOhm, gain 5, 1.3 ns at the latch input;} -420 -480 0 0 0.15 0.15 {}
-T {wide for 0.4 % mismatch, and RL / RB fixes the output level} -420 -460 0 0 0.15 0.15 {}
+T {RL1, RL2 4/130: 45 kOhm, gain 5. rhigh matches to 5 % / sqrt(um2), and at 2/65} -420 -480 0 0 0.15 0.15 {}
+T {the load pair alone gave 1.6 mV sigma at the change. RL / RB fixes the output level} -420 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 0 {name=MT
 l=0.13u
 w=8u
@@ -762,4 +715,4 @@ T {swap between the two gain stages: ap and an sit near 0.3 V and RL drives them
 T {so the swap shares no charge with a floating node. Switches 1/0.13 NMOS.} 1080 280 0 0 0.15 0.15 {}
 T {Stage 2 inverts, so swap low crosses ap and an.} 1080 300 0 0 0.15 0.15 {}
 T {MC1, MC2 8/1: second gain stage, so the latch offset reaches np divided by about 25;} 1080 560 0 0 0.15 0.15 {}
-T {1.1 mV pair sigma, 0.2 mV at np. MC0 like MA0, RL3, RL4 like RL1, RL2: same output level} 1080 580 0 0 0.15 0.15 {}
+T {1.1 mV pair sigma, 0.2 mV at np. MC0 like MA0, and RL3, RL4 (2/65) have the value of RL1, RL2: same output level} 1080 580 0 0 0.15 0.15 {}
