@@ -305,16 +305,16 @@ N 0 -420 200 -420 {}
 N 0 -400 0 -420 {}
 N 200 -400 200 -420 {}
 C {sg13g2_pr/rhigh.sym} -80 -180 0 0 {name=RL1
-w=4e-6
-l=130e-6
+w=2e-6
+l=65e-6
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 80 -180 0 0 {name=RL2
-w=4e-6
-l=130e-6
+w=2e-6
+l=65e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -335,8 +335,8 @@ T {MA1, MA2 24/1: 0.6 mV VT sigma for the pair,} -420 -560 0 0 0.15 0.15 {}
 T {gate area near the optimum against the 270 fF node} -420 -540 0 0 0.15 0.15 {}
 T {MA0 3 x 4/1, MB 4/1: tail 3 times the reference, 12 uA at typ} -420 -520 0 0 0.15 0.15 {}
 T {RB 0.5/54: (vdd - VSG) / RB, starts with the supply} -420 -500 0 0 0.15 0.15 {}
-T {RL1, RL2 4/130: 45 kOhm, gain 5. rhigh matches to 5 % / sqrt(um2), and at 2/65} -420 -480 0 0 0.15 0.15 {}
-T {the load pair alone gave 1.6 mV sigma at the change. RL / RB fixes the output level} -420 -460 0 0 0.15 0.15 {}
+T {RL 2/65: 45 kOhm, gain 5. Their mismatch is stored with the pair offset at reset.} -420 -480 0 0 0.15 0.15 {}
+T {RL / RB fixes the output level} -420 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 0 {name=MT
 l=0.13u
 w=8u
@@ -715,4 +715,4 @@ T {swap between the two gain stages: ap and an sit near 0.3 V and RL drives them
 T {so the swap shares no charge with a floating node. Switches 1/0.13 NMOS.} 1080 280 0 0 0.15 0.15 {}
 T {Stage 2 inverts, so swap low crosses ap and an.} 1080 300 0 0 0.15 0.15 {}
 T {MC1, MC2 8/1: second gain stage, so the latch offset reaches np divided by about 25;} 1080 560 0 0 0.15 0.15 {}
-T {1.1 mV pair sigma, 0.2 mV at np. MC0 like MA0, and RL3, RL4 (2/65) have the value of RL1, RL2: same output level} 1080 580 0 0 0.15 0.15 {}
+T {1.1 mV pair sigma, 0.2 mV at np. MC0 like MA0 and RL3, RL4 like RL1, RL2: same output level} 1080 580 0 0 0.15 0.15 {}
