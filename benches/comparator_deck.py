@@ -70,11 +70,15 @@ vdd vdd 0 {{vdd}}
 .csparam supply={{vdd}}
 .param {names}
 
-* references through 1 kOhm
+* references through 1 kOhm with 1 pF of line capacitance
+* Without the capacitance a fast_hot run stopped on vcm with a timestep too small while the latch
+* decided. A search round that stops early voids the run, because its missing decisions read low.
 vvcm vcm_source 0 {{vcm0}}
 rvcm vcm_source vcm 1k
+cvcm vcm 0 1p
 vvref vref_source 0 {{vcm0+0.3}}
 rvref vref_source vref 1k
+cvref vref 0 1p
 
 * OTA outputs through 1 kOhm, last integration then the read
 voutp outp_source 0 pwl({pwl(out_p)})
@@ -111,12 +115,13 @@ let above = vector({brackets}) * 0
 * bisection of every bracket; dec is read as its largest value over the last 5 ns of each strobe,
 * before the strobe falls and the swap moves
 let round = 0
+let stopped = 0
 while round < {rounds}
   let middle = (lo + hi) / 2
 """
 for k in range(brackets):
     out += f"  let value = middle[{k}]\n  alterparam d{k + 1}=$&value\n"
-out += f"  reset\n  tran 1n {stop:g}n\n"
+out += f"  reset\n  tran 1n {stop:g}n\n  let stopped = stopped + (vecmax(time) lt {stop - 1:g}e-9)\n"
 for k in range(brackets):
     t = strobe_times[2 * k + k % 2]
     out += (f"  let above[{k}] = vecmax(v(dec) * (time ge {t + strobe_width - 5.5:g}e-9)"
@@ -134,6 +139,10 @@ if edges
   echo "error: a trip point lies at the edge of the search window"
 end
 let threshold_error = vecmax(abs(trip))
+if stopped > 0
+  echo "error: a search transient stopped early, so its decisions are void"
+  let threshold_error = 999
+end
 let read_threshold = vecmax(trip)
 let shift = vector(4)
 let shift[0] = abs(trip[2] - trip[0])

@@ -60,12 +60,12 @@ N -520 -300 -400 -300 {}
 C {devices/lab_wire.sym} -700 -300 0 0 {name=w2 sig_type=std_logic lab=np}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -270 0 0 {name=MRp
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} -820 -270 0 0 {name=l1 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} -780 -270 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -520 0 0 {name=MTp1N
@@ -174,12 +174,12 @@ N -520 300 -400 300 {}
 C {devices/lab_wire.sym} -700 300 0 0 {name=w4 sig_type=std_logic lab=nn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 270 2 1 {name=MRn
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} -820 270 0 0 {name=l17 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} -780 270 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 520 2 1 {name=MTn1N
@@ -237,7 +237,8 @@ T {Cr 4 units a side, twice Cs: threshold at 4 (vref - vcm)} -1320 -470 0 0 0.15
 T {top plates on np and nn, bottom plates driven} -1320 -450 0 0 0.15 0.15 {}
 T {TGs N 2/0.3, P 4/0.3: under 7.6 kOhm from 0.1 to 1.1 V at slow_cold, where 4/0.13} -1000 -660 0 0 0.15 0.15 {}
 T {left vcm = vdd/2 in the dead zone of both types} -1000 -640 0 0 0.15 0.15 {}
-T {reset 1/0.13: little charge, equal on both sides} -760 -250 0 0 0.15 0.15 {}
+T {reset 0.3/0.13: between the flip and the read the preamp is overdriven, an falls near vss} -760 -215 0 0 0.15 0.15 {}
+T {and 1/0.13 leaked enough from nn to move the fast_hot threshold by 1.2 mV} -760 -200 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -780 -240 0 1 {name=l33 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -780 240 0 1 {name=l34 sig_type=std_logic lab=an}
 T {np and nn reset from ap and an: while track is high the preamp closes a loop of gain 5} -1160 110 0 0 0.15 0.15 {}
