@@ -60,25 +60,24 @@ N -520 -300 -400 -300 {}
 C {devices/lab_wire.sym} -700 -300 0 0 {name=w2 sig_type=std_logic lab=np}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -270 0 0 {name=MRp
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} -820 -270 0 0 {name=l1 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} -780 -270 0 1 {name=l2 sig_type=std_logic lab=vss}
-N -780 -240 -780 0 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -520 0 0 {name=MTp1N
-l=0.13u
-w=4u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -920 -520 0 1 {name=MTp1P
-l=0.13u
+l=0.3u
 w=4u
 ng=1
 m=1
@@ -93,15 +92,15 @@ C {devices/lab_pin.sym} -900 -520 0 1 {name=l5 sig_type=std_logic lab=td_b}
 C {devices/lab_pin.sym} -980 -520 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -940 -520 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -520 0 0 {name=MTp2N
-l=0.13u
-w=4u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -520 0 1 {name=MTp2P
-l=0.13u
+l=0.3u
 w=4u
 ng=1
 m=1
@@ -119,26 +118,6 @@ N -980 -490 -940 -490 {}
 N -940 -490 -880 -490 {}
 N -880 -490 -780 -490 {}
 N -780 -490 -740 -490 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 -270 0 0 {name=MSp1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 -270 0 0 {name=MSp2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} -560 -270 0 0 {name=l13 sig_type=std_logic lab=swap_b}
-C {devices/lab_pin.sym} -440 -270 0 0 {name=l14 sig_type=std_logic lab=swap}
-C {devices/lab_pin.sym} -520 -270 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -400 -270 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -1300 330 0 0 {name=CSn1
 model=cap_cmim
 w=5.4e-6
@@ -195,25 +174,24 @@ N -520 300 -400 300 {}
 C {devices/lab_wire.sym} -700 300 0 0 {name=w4 sig_type=std_logic lab=nn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 270 2 1 {name=MRn
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} -820 270 0 0 {name=l17 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} -780 270 0 1 {name=l18 sig_type=std_logic lab=vss}
-N -780 240 -780 0 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 520 2 1 {name=MTn1N
-l=0.13u
-w=4u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -920 520 2 0 {name=MTn1P
-l=0.13u
+l=0.3u
 w=4u
 ng=1
 m=1
@@ -228,15 +206,15 @@ C {devices/lab_pin.sym} -900 520 0 1 {name=l21 sig_type=std_logic lab=td_b}
 C {devices/lab_pin.sym} -980 520 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -940 520 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 520 2 1 {name=MTn2N
-l=0.13u
-w=4u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 520 2 0 {name=MTn2P
-l=0.13u
+l=0.3u
 w=4u
 ng=1
 m=1
@@ -254,96 +232,18 @@ N -980 490 -940 490 {}
 N -940 490 -880 490 {}
 N -880 490 -780 490 {}
 N -780 490 -740 490 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 270 2 1 {name=MSn1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 270 2 1 {name=MSn2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} -560 270 0 0 {name=l29 sig_type=std_logic lab=swap_b}
-C {devices/lab_pin.sym} -440 270 0 0 {name=l30 sig_type=std_logic lab=swap}
-C {devices/lab_pin.sym} -520 270 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -400 270 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {Cs 2 units a side, 89 fF: keeps the load on outp and outn under 100 fF} -1320 -490 0 0 0.15 0.15 {}
 T {Cr 4 units a side, twice Cs: threshold at 4 (vref - vcm)} -1320 -470 0 0 0.15 0.15 {}
 T {top plates on np and nn, bottom plates driven} -1320 -450 0 0 0.15 0.15 {}
-T {TGs 4/0.13: vcm sits in the dead zone of both types at slow_cold} -1000 -640 0 0 0.15 0.15 {}
-T {reset 1/0.13: little charge, equal on both sides} -760 -250 0 0 0.15 0.15 {}
-T {swap 1/0.13 NMOS only: nodes stay within 0.1 to 0.6 V} -580 -350 0 0 0.15 0.15 {}
-N -520 -240 -520 -60 {}
-N -520 -60 -400 -60 {}
-N -400 -60 -300 -60 {}
-C {devices/lab_wire.sym} -520 -240 0 0 {name=w5 sig_type=std_logic lab=gp}
-N -400 240 -400 -60 {}
-N -400 -240 -340 -240 {}
-N -340 -240 -340 60 {}
-N -340 60 -300 60 {}
-C {devices/lab_wire.sym} -400 -240 0 0 {name=w6 sig_type=std_logic lab=gn}
-N -520 240 -520 60 {}
-N -520 60 -340 60 {}
-C {sg13g2_pr/rhigh.sym} -950 -190 0 0 {name=R1
-w=0.5e-6
-l=100e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} -950 -110 0 0 {name=R2
-w=0.5e-6
-l=100e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} -950 -40 0 0 {name=R3
-w=0.5e-6
-l=100e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {sg13g2_pr/rhigh.sym} -950 40 0 0 {name=R4
-w=0.5e-6
-l=100e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N -950 -160 -950 -140 {}
-N -950 -80 -950 -70 {}
-N -950 -10 -950 0 {}
-N -950 0 -950 10 {}
-C {devices/lab_pin.sym} -950 -220 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -950 70 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -860 30 0 0 {name=CB
-model=cap_cmim
-w=5.4e-6
-l=5.4e-6
-m=4
-spiceprefix=X}
-N -950 0 -860 0 {}
-N -860 0 -780 0 {}
-C {devices/lab_wire.sym} -950 0 0 0 {name=w7 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} -860 60 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {bias = vdd / 4 at 1 uA: the preamp pair needs its gates low,} -1160 110 0 0 0.15 0.15 {}
-T {and np, nn stay 0.1 V clear of vss after the reference flip} -1160 130 0 0 0.15 0.15 {}
-N -300 -60 -240 -60 {}
-N -240 -60 -240 -270 {}
-N -300 60 -260 60 {}
+T {TGs N 2/0.3, P 4/0.3: under 7.6 kOhm from 0.1 to 1.1 V at slow_cold, where 4/0.13} -1000 -660 0 0 0.15 0.15 {}
+T {left vcm = vdd/2 in the dead zone of both types} -1000 -640 0 0 0.15 0.15 {}
+T {reset 0.3/0.13: between the flip and the read the preamp is overdriven, an falls near vss} -760 -215 0 0 0.15 0.15 {}
+T {and 1/0.13 leaked enough from nn to move the fast_hot threshold by 1.2 mV} -760 -200 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -780 -240 0 1 {name=l33 sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} -780 240 0 1 {name=l34 sig_type=std_logic lab=an}
+T {np and nn reset from ap and an: while track is high the preamp closes a loop of gain 5} -1160 110 0 0 0.15 0.15 {}
+T {around itself, so np - nn stores its offset and about 1/6 of it is left at the compare.} -1160 130 0 0 0.15 0.15 {}
+T {It also sets np and nn near 0.27 V, where the PMOS pair has its gates low enough.} -1160 150 0 0 0.15 0.15 {}
 N -240 -270 -120 -270 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -270 0 0 {name=MA1
 l=1u
@@ -364,8 +264,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=6.36p ad=4.56
 C {devices/lab_pin.sym} -80 -270 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 -270 0 0 {name=l37 sig_type=std_logic lab=vdd}
 N 120 -270 140 -270 {}
-C {devices/lab_pin.sym} 140 -270 0 1 {name=l38 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} -260 60 0 1 {name=l39 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 140 -270 0 1 {name=l38 sig_type=std_logic lab=nn}
 N -80 -300 0 -300 {}
 N 0 -300 80 -300 {}
 C {devices/lab_wire.sym} -80 -300 0 0 {name=w8 sig_type=std_logic lab=ptail}
@@ -437,8 +336,8 @@ T {MA1, MA2 24/1: 0.6 mV VT sigma for the pair,} -420 -560 0 0 0.15 0.15 {}
 T {gate area near the optimum against the 270 fF node} -420 -540 0 0 0.15 0.15 {}
 T {MA0 3 x 4/1, MB 4/1: tail 3 times the reference, 12 uA at typ} -420 -520 0 0 0.15 0.15 {}
 T {RB 0.5/54: (vdd - VSG) / RB, starts with the supply} -420 -500 0 0 0.15 0.15 {}
-T {RL 2/65: 45 kOhm, gain 5, 1.3 ns at the latch input;} -420 -480 0 0 0.15 0.15 {}
-T {wide for 0.4 % mismatch, and RL / RB fixes the output level} -420 -460 0 0 0.15 0.15 {}
+T {RL 2/65: 45 kOhm, gain 5. Their mismatch is stored with the pair offset at reset.} -420 -480 0 0 0.15 0.15 {}
+T {RL / RB fixes the output level} -420 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 0 {name=MT
 l=0.13u
 w=8u
@@ -476,12 +375,8 @@ C {devices/lab_pin.sym} 720 -170 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 -170 0 0 {name=l48 sig_type=std_logic lab=vdd}
 N -80 -225 -140 -225 {}
 N -140 -225 -140 160 {}
-N -140 160 660 160 {}
-N 660 160 660 -170 {}
 N 660 -170 680 -170 {}
 C {devices/lab_wire.sym} -140 -225 0 0 {name=w11 sig_type=std_logic lab=ap}
-N 80 -225 940 -225 {}
-N 940 -225 940 -170 {}
 N 940 -170 920 -170 {}
 C {devices/lab_wire.sym} 940 -225 0 0 {name=w12 sig_type=std_logic lab=an}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -90 0 0 {name=M3
@@ -596,8 +491,8 @@ C {devices/lab_pin.sym} 1100 -100 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l62 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 -30 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {M1, M2 8/0.5: 1.6 mV pair sigma, 0.3 mV at the preamp input} 620 -560 0 0 0.15 0.15 {}
-T {M3 to M6 4 um2 each: their mismatch reaches the input divided by the preamp gain only} 620 -540 0 0 0.15 0.15 {}
+T {M1, M2 8/0.5: 1.6 mV pair sigma, under 0.1 mV at np after both gain stages} 620 -560 0 0 0.15 0.15 {}
+T {M3 to M6 4 um2 each: their mismatch reaches np divided by the gain of both stages} 620 -540 0 0 0.15 0.15 {}
 T {MT 8/0.13: tail switch, off while clk is low} 620 -520 0 0 0.15 0.15 {}
 T {resets 1/0.13: pull dp, dn, xp, xn to vss while clk is low} 960 100 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 540 -700 0 0 {name=p3 lab=clk}
@@ -696,3 +591,129 @@ C {devices/opin.sym} 2150 160 0 0 {name=p12 lab=dec}
 N 2090 160 2150 160 {}
 T {xp high: np above nn with swap low. The NAND2s un-swap,} 1540 -360 0 0 0.15 0.15 {}
 T {and both latch nodes low in reset leave the SR latch holding} 1540 -340 0 0 0.15 0.15 {}
+N -400 -300 -240 -300 {}
+N -240 -300 -240 -270 {}
+N -400 300 -340 300 {}
+C {devices/lab_pin.sym} -340 300 0 1 {name=l39 sig_type=std_logic lab=nn}
+N -140 160 560 160 {}
+N 560 160 560 310 {}
+N 560 310 660 310 {}
+N 660 310 880 310 {}
+N 80 -225 1040 -225 {}
+N 1040 -225 1040 430 {}
+N 960 430 1040 430 {}
+N 740 430 960 430 {}
+N 660 250 740 250 {}
+N 740 250 740 370 {}
+N 880 250 940 250 {}
+N 940 250 960 250 {}
+N 960 250 960 370 {}
+C {devices/lab_wire.sym} 700 250 0 0 {name=w5 sig_type=std_logic lab=lp}
+C {devices/lab_wire.sym} 920 250 0 0 {name=w6 sig_type=std_logic lab=ln}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 280 0 0 {name=MSp1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 620 280 0 0 {name=gMSp1 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 660 280 0 1 {name=bMSp1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 280 0 0 {name=MSp2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 840 280 0 0 {name=gMSp2 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 880 280 0 1 {name=bMSp2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MSn2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 700 400 0 0 {name=gMSn2 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 740 400 0 1 {name=bMSn2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 400 0 0 {name=MSn1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 920 400 0 0 {name=gMSn1 sig_type=std_logic lab=swap}
+C {devices/lab_pin.sym} 960 400 0 1 {name=bMSn1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MC1
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 1 {name=MC2
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 510 0 1 {name=MC0
+l=1u
+w=12u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.88p ad=2.88p ps=17.44u pd=17.44u"}
+C {devices/lab_pin.sym} 720 600 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 480 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 510 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 840 510 0 1 {name=l85 sig_type=std_logic lab=pbias}
+N 800 540 800 570 {}
+N 720 570 880 570 {}
+C {devices/lab_wire.sym} 760 570 0 0 {name=w21 sig_type=std_logic lab=qtail}
+N 600 250 660 250 {}
+N 600 250 600 600 {}
+N 600 600 680 600 {}
+N 960 250 1000 250 {}
+N 1000 250 1000 600 {}
+N 1000 600 920 600 {}
+C {sg13g2_pr/rhigh.sym} 720 660 0 0 {name=RL3
+w=2e-6
+l=65e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rhigh.sym} 880 660 0 0 {name=RL4
+w=2e-6
+l=65e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 720 690 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 690 0 0 {name=l87 sig_type=std_logic lab=vss}
+N 720 630 640 630 {}
+N 880 630 960 630 {}
+C {devices/lab_pin.sym} 640 630 0 0 {name=l88 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 960 630 0 1 {name=l89 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 660 -170 0 0 {name=l90 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 940 -170 0 1 {name=l91 sig_type=std_logic lab=bn}
+T {swap between the two gain stages: ap and an sit near 0.3 V and RL drives them,} 1080 260 0 0 0.15 0.15 {}
+T {so the swap shares no charge with a floating node. Switches 1/0.13 NMOS.} 1080 280 0 0 0.15 0.15 {}
+T {Stage 2 inverts, so swap low crosses ap and an.} 1080 300 0 0 0.15 0.15 {}
+T {MC1, MC2 8/1: second gain stage, so the latch offset reaches np divided by about 25;} 1080 560 0 0 0.15 0.15 {}
+T {1.1 mV pair sigma, 0.2 mV at np. MC0 like MA0 and RL3, RL4 like RL1, RL2: same output level} 1080 580 0 0 0.15 0.15 {}
