@@ -294,7 +294,7 @@ N 2360 200 2280 200 {}
 N 2280 200 2280 230 {}
 C {devices/lab_wire.sym} 2360 200 0 0 {name=w111 sig_type=std_logic lab=txa}
 N 2280 290 2280 460 {}
-C {sg13g2_pr/cap_cmim.sym} 2360 250 0 0 {name=Cxa model=cap_cmim w=2.42u l=2.42u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2360 250 0 0 {name=Cxa model=cap_cmim w=3.33u l=3.33u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 340 0 0 {name=Mfbxa l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} 2320 340 0 0 {name=l112 sig_type=std_logic lab=fl}
@@ -585,7 +585,7 @@ N 2360 720 2280 720 {}
 N 2280 720 2280 690 {}
 C {devices/lab_wire.sym} 2360 720 0 0 {name=w210 sig_type=std_logic lab=txb}
 N 2280 630 2280 460 {}
-C {sg13g2_pr/cap_cmim.sym} 2360 670 2 0 {name=Cxb model=cap_cmim w=2.42u l=2.42u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2360 670 2 0 {name=Cxb model=cap_cmim w=3.33u l=3.33u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 580 2 1 {name=Mfbxb l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} 2320 580 0 0 {name=l211 sig_type=std_logic lab=fl}
@@ -668,6 +668,6 @@ C {devices/iopin.sym} -120 880 0 1 {name=p222 lab=outp}
 T {bit 0: two unit MIMs in series (1.07 fF), the middle node flushed by a 0.15/0.4 NMOS} 40 -110 0 0 0.2 0.2 {}
 T {top switches 0.5/0.4 ng=2, bus on the shared drain: every bit adds 0.35 fF to the input bus, 2 ns into 34 fF} 400 -90 0 0 0.2 0.2 {}
 T {bottom TGs 0.5/1 at L=0.3 (1/2 for bits 5 and 6), flush NMOS 0.3/0.4 (0.5/0.4): both settle far inside a phase at slow_cold} 400 -70 0 0 0.2 0.2 {}
-T {Cx 2.42 um square, 9.2 fF: the mean plate-to-ground capacitance of a hold cell at typ} 2220 -50 0 0 0.2 0.2 {}
+T {Cx 3.33 um square, 17.1 fF: a hold-cell plate to ground with its switches on (typ), which is what a swap moves} 2220 -50 0 0 0.2 0.2 {}
 T {negative feedback, inp to outn} 2220 960 0 0 0.2 0.2 {}
 T {negative feedback, inn to outp} 2220 -30 0 0 0.2 0.2 {}
