@@ -666,8 +666,14 @@ C {devices/iopin.sym} -120 40 0 1 {name=p220 lab=outn}
 C {devices/iopin.sym} -120 920 0 1 {name=p221 lab=inp}
 C {devices/iopin.sym} -120 880 0 1 {name=p222 lab=outp}
 T {bit 0: two unit MIMs in series (1.07 fF), the middle node flushed by a 0.15/0.4 NMOS} 40 -110 0 0 0.2 0.2 {}
-T {top switches 0.5/0.4 ng=2, bus on the shared drain: every bit adds 0.35 fF to the input bus, 2 ns into 34 fF} 400 -90 0 0 0.2 0.2 {}
-T {bottom TGs 0.5/1 at L=0.3 (1/2 for bits 5 and 6), flush NMOS 0.3/0.4 (0.5/0.4): both settle far inside a phase at slow_cold} 400 -70 0 0 0.2 0.2 {}
+T {0.5/0.4 ng=2, bus on the shared drain:} 530 110 0 0 0.15 0.15 {}
+T {0.35 fF on the input bus per bit} 530 124 0 0 0.15 0.15 {}
+T {0.3/0.4: flush} 380 300 0 0 0.15 0.15 {}
+T {in 1 ns} 380 314 0 0 0.15 0.15 {}
+T {TG 0.5/1 at L=0.3} 550 400 0 0 0.15 0.15 {}
+T {TG 1/2 and flush 0.5/0.4} 1750 400 0 0 0.15 0.15 {}
+T {for the 17 fF bit} 1750 414 0 0 0.15 0.15 {}
+T {as bit 5 (34 fF)} 2050 400 0 0 0.15 0.15 {}
 T {Cx 3.33 um square, 17.1 fF: a hold-cell plate to ground with its switches on (typ), which is what a swap moves} 2220 -50 0 0 0.2 0.2 {}
 T {negative feedback, inp to outn} 2220 960 0 0 0.2 0.2 {}
 T {negative feedback, inn to outp} 2220 -30 0 0 0.2 0.2 {}
