@@ -139,11 +139,13 @@ def bus_figures(env, vdd, folder):
     farads = {name: measure.capacitance(values[name], 1e6) for name in wanted}
     lsb = measure.cb_lsb(farads["i_cb127"], farads["i_cb0"])
     cp = measure.cptotal(farads["i_inn_outp"], farads["i_inn_outn"], farads["i_inp_outn"], farads["i_inp_outp"])
-    cg = (farads["i_plate_x"] + farads["i_plate_y"]) / 2
+    # The plates are measured with their switches off. A plate that opens its output switch also
+    # keeps the switch's channel charge, which grows with the plate voltage, so what a swap moves is
+    # larger; Cx is sized to that effective capacitance, and the trim level takes Cx in its place.
+    cg_off = (farads["i_plate_x"] + farads["i_plate_y"]) / 2
     cx = farads["i_cx_on"] - farads["i_cx_off"]
-    return {"cb_lsb_ff": lsb * 1e15, "cptotal_ff": cp * 1e15, "cptotal_lsb": cp / lsb, "cg_ff": cg * 1e15, "cg_lsb": cg / lsb,
-            "cx_ff": cx * 1e15, "cx_residue_lsb": (cx - cg) / lsb, "neutral_code": (cp + cx - cg) / lsb,
-            "vcmtest_mv": 1000 * measure.trim_level(cg, lsb)}
+    return {"cb_lsb_ff": lsb * 1e15, "cptotal_ff": cp * 1e15, "cptotal_lsb": cp / lsb, "cg_off_ff": cg_off * 1e15,
+            "cx_ff": cx * 1e15, "neutral_code": cp / lsb, "vcmtest_mv": 1000 * measure.trim_level(cx, lsb)}
 
 
 # transient of the whole column --------------------------------------------------------------------

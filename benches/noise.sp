@@ -7,7 +7,6 @@
 * in the flush term. A .noise run of the charge through a resistor standing in for the reset switch
 * (1 to 10 kohm) gave 399 to 411 uV against the 410 uV of this method.
 
-.include spice/hold_array.spice
 
 * Idle holding capacitors and the bit-0 middle node float; a 100 Gohm shunt on every node gives them
 * a DC level. It is noisy, so the noise is integrated from 1 MHz, where its share is about 15 uV.
