@@ -262,7 +262,7 @@ rvcmtest vcmtest_src vcmtest 1k
 
 .control
 save {names} i(vsup)
-tran 5n {stop:.12g} uic
+tran 5n {stop:.12g} 0 20n uic
 {average}linearize
 wrdata column.txt {names} i(vsup)
 .endc
