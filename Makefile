@@ -54,6 +54,12 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# pictures of the drawn array for the docs
+.PHONY: pictures
+pictures: layout
+	cd build/layout && $(MAGIC) ../../layout/write_gds.tcl < /dev/null > gds.log 2>&1
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/hold_array.gds -rd out=doc
+
 # the column at typical, and a picture of its TDI frame
 .PHONY: frame
 frame: all
