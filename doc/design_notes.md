@@ -15,9 +15,14 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Output common mode collapses in phi1.** A memory run at typical (fixed codes 20, 19, 127, 19, with the old comparator) showed the output common mode 35 to 234 mV low at every end of phi1 and 6 to 47 mV low at the ends of phi2, growing with the swing. In phi1 the first stage runs open loop, so its outputs went to the rails (mid_p 0.47 V, mid_n 0.10 V), and one output transistor fought the output short. The first attempt, tying the shorted outputs to vcm while cmfb was held at its bias in the clear slot, pulled the vcm divider itself from 0.54 V to 0.10 V, because vcm is a high-impedance node, and the input buses followed it. A switch now shorts mid_p to mid_n in phi1, which keeps the output stage balanced. The next memory run (with the first cut of the new comparator) kept the common mode within 10 mV of vcm at the ends of phi2 and phi1 through the integrations of a trial, and the read after an over-range trial matched the read after a normal one within 0.001 LSB. The last integration and the read still pulled it 6 to 17 mV low, where the comparator lets go of the output and strobes.
 - **Inflated N_eff from an unsettled first integration.** A short run at slow_cold integrated 4.1 mV in the first access of a trial instead of 36.9 mV, because the switches there barely conduct (R12). N_eff is taken against the first integration, so such a run would print a large N_eff. The column bench now fails when the first integration's bright-minus-dark step lies more than 10 % from 37.5 mV.
 - **Common mode after an over-range trial.** In the trim at typical the clear slot after the first trial (code 64, outputs at the rails) ends with the input and output common mode 30 mV below vcm, and the next slot 15 mV above it. The later clear slots end within 10 mV. The CMFB recovers from the rails over about two slots, not within the clear slot.
-- **Noise island no longer flat (open).** After the first-stage short of phi1 was added, the island read 210.8 fF at 10 MHz and 206.3 fF at 20 MHz in the CI run at typical, 2.2 % apart, and the noise bench's own 2 % flatness check failed it. Before that change it read about 202.5 fF from 6 to 40 MHz. The shorted first stage changes the OTA's input capacitance in phi1, and where to read the island now needs a sweep.
+- **Noise island no longer flat.** After the first-stage short of phi1 was added, the island read 210.8 fF at 10 MHz and 206.3 fF at 20 MHz in the CI run at typical, 2.2 % apart, and the noise bench's own 2 % flatness check failed it. A sweep of the new OTA showed a plateau from 0.1 to 4 MHz (220.2 to 219.9 fF), so the island is now read at 2 and 4 MHz.
 - **No operating point for the column.** The open-loop OTA and the floating plates stop the DC solution, and ngspice's fallback leaves latches undecided. The column starts from zero with `uic`; reset, the clear slot and the idle line give the CMFB time to settle before the first trial.
 - **Noise bench without a DC solution in phi2.** The floating buses and plates made the phi2 operating point fail. A 100 Gohm shunt on every node fixes it, but the shunt is noisy, so the noise is integrated from 1 MHz, where its share is about 15 uV. The first transfer figure was 1.6 mV because the probe read the buses, which include the switch noise; it now reads across the holding capacitor's plates.
+
+- **Settle bench on the drawn array.** The settle bench started cell 3 with initial conditions on its plates and on the MIM model's inner node, which sits behind a 55 mOhm series resistor. The extracted array has no such inner node, so ngspice stopped on the `.ic` line. The bench now charges cell 3 the way the sampler does, with two integrations from bench-driven sampling capacitors, and reads it in the test slot. At typical it gave 76.1 ns on the extracted array.
+- **Noise bench without a phi1 operating point (open).** With the extracted array the noise bench's phi1 operating point does not converge, although the phi2 one does, so the bench prints no value. With the schematic array and the new OTA it printed 627 uV (reset 427, transfer 434, flush 149 uV, island 220 fF). A noiseless OTA macromodel in the same bench still left 338 uV of transfer, which comes from the switches that open together with the holding capacitor. Opening the input-bus switches of the accessed cell before its output switches (bottom-plate sampling at the end of phi2) is the next step.
+- **Column slower with the drawn array.** The memory run at typical took 24.4 minutes with the extracted array and the larger switches, against 15 minutes before. The column bench now limits its step to 20 ns instead of 5 ns between phase edges, which saved 14 % in an earlier 6 us test; the step size is still set by the local error between the edges.
+- **Effective plate capacitance.** The AC run of the extracted array gives 15.7 fF from each plate to the rest with its switches off. A plate whose output switch opens also keeps part of that switch's channel charge, which grows with the plate voltage, so the capacitance that a swap moves is about 8 fF larger (17.1 fF against 9.2 fF for the schematic cell). Cx is sized to the effective value of the drawn plate, about 23.5 fF, and the trim level is taken from Cx instead of the switches-off figure. Cx is a MIM and follows the cap corner while the extracted wiring does not, so the residue moves by about 1.4 LSB at the cap corners.
 
 ## Headroom at slow_cold
 
@@ -42,9 +47,40 @@ For the input stage, an NMOS pair of 20/0.2 um at 25 uA a side needs Vgs = 0.433
 
 The pixel common mode of 0.4 to 0.8 V with 75 mV a side stays inside the range where the L = 0.3 um gates conduct, so the sampler needs no narrower input range.
 
-## Blocks
+## Hold array layout
 
-- **Hold-cell switches at slow_cold (open).** At ss, -20 C and 1.08 V the NMOS threshold is about 0.5 V, so the input-bus NMOS has only 0.59 V of drive at VCM and the output TGs have a dead zone near 0.5 V. The switch path reaches 107 to 169 kOhm, phi2 rings and does not settle, and one phi1 leaves 4.4 % of a capacitor uncleared. No sizing reaches it; a boosted gate drive for the bus switches is the likely fix.
+- **Input bus next to the output bus.** The first drawing put the four buses 1.2 um apart and the local input and output tracks of each cell side by side. Cptotal came out at 92.8 fF (87 LSB). The buses now sit 2.4 um apart in the mirror order, the input-bus switches sit next to the channel so that the input track is short, and the output track runs below the device row, away from the input track. Cptotal is now 17.9 fF.
+- **Plate wiring beside the output bus.** With every terminal reaching its track above the device row, the metal3 wires of a switch's drain (output bus) and source (plate) ran side by side and crossed each other's tracks. Each plate then had 9 to 16 fF of wiring to the rest, 9 fF of it to outp. Bus terminals now drop to tracks below the row and plate terminals rise to tracks above it, which brings the plate wiring to 9.2 fF (bottom plate) and 6.7 fF (top plate).
+- **Generated devices off centre.** With only one gate contact the kit's generator places the device off the centre of its bounding box, so jumpers placed from the box missed their pins and shorted every control line to vdd. The script now reads each pin from the labels that the generator writes.
+- **Metal2 notch at small devices.** The generator's drain and source vias on a 0.5 um device come within 0.21 um of the gate contact's metal2. The devices are generated without those vias, and the script adds its own via1 and a pad that leans away from the gate.
+
+## OTA
+
+- **Operating point with the pair off.** The loop and noise benches' DC path for the output common mode allowed a state with the outputs low and the pair off. The benches now feed back only the differential output and hold the bus common mode at vcm.
+- **Gain 58 dB at slow_hot, 62 to 66 dB at fast_hot.** First the NMOS cascode and then the PMOS cascode ran in triode. Wider loads, wide low-Vdsat cascodes and a wider vcasp diode fixed both.
+- **Output common mode 10 to 24 mV low.** The replica's drain voltage differs from the outputs'. The replica device is now 45 % wider than its 1/24 ratio, which leaves a static offset within 3.5 mV at the four corners.
+- **CMFB without authority.** A 60/1.5 output sink put about 0.5 pF on the CMFB node against 150 fF of switched capacitance, and the output common mode wandered between 0.18 and 1.03 V. A 24/0.5 sink with 108 fF and 212 fF capacitors settles it in about four slots. A split sink was tried and gave 65 mV of offset.
+- **Settling 89 ns (typ) and 105 ns (slow_hot) with Cc = 4 pF.** The phase margin was 88 deg, so Cc is now about 3 pF.
+- **Island of 253 fF.** A 20/0.3 pair and a weak phi1 mid short let the pair's drains follow its inputs in phi1. A 20/0.2 pair and a 4/0.3 plus 8/0.3 mid short make the island flat at 220 fF.
+- **Output common mode at full scale (open).** In the block bench the output common mode sits 9 mV (typ) to 24 mV (slow_hot) from vcm at full scale, and after an over-range trial it is 14 to 49 mV off one slot later. The SC CMFB is a unity level shift (R15). A smaller sink with larger capacitors, smaller CMFB switches and a wider or split sink were tried. A CMFB with an error amplifier is the likely fix.
+
+## Switches, sampler, Cb bank and drivers
+
+- **Input-bus capacitance tripled.** An NMOS at VCM needs about 1.5 um to reach 10 kOhm at slow_cold. L = 0.4 um gives the least width for that, and the rest of the path is put on the output TG (5 kOhm). The 17 cells add about 36 fF to each input bus, against 12 fF before.
+- **Plate leakage at fast_hot (open).** The PMOS junctions on the plates leak more as the plate voltage falls. A smaller clear TG, a 5/0.3 output PMOS and a flipped output NMOS brought it from 25 to 19 pA differential per capacitor, against 14 pA in the budget. At ff, 85 C and 1.08 V it reaches 36 to 46 pA, 0.16 % a line.
+- **Cx set from the switches-off plate.** It left 2 % per access at typ with a zero input, because the output switch's channel charge stays on the plate. Sizing Cx to the switches-on value brought it to 0.09 %.
+- **Driver edges of 0.91 ns at slow_cold.** The larger switches load the lines more. nand2_2 and inv_2 bring the worst edge to 0.47 ns.
+- **A pin on a wire.** In the redrawn Cb bank a flush gate pin landed on another device's wire and joined `fl` to `vcm`, because the netlister connects a pin that lies on a wire. A device-by-device comparison of the netlists caught it.
+
+## Comparator
+
+- **Wrong decisions under mismatch.** The swap switches joined the floating sampling nodes to preamplifier gates that still held the other side's voltage. Charge sharing left about 0.13 of the stored difference for the second strobe, whose trip point then lay anywhere from -47 to +72 mV. The swap now sits on the preamplifier outputs, which are driven, and a second gain stage follows it.
+- **Offset.** The sampling nodes are reset from the preamplifier outputs while track is high, so the preamplifier stores its own offset. Over the 8 mismatch samples at typ the two strobes trip with a sigma of 2.95 and 2.33 mV, and the read threshold (both above) at 1.19 mV mean and 2.26 mV sigma.
+- **Leakage at fast_hot.** Between the flip and the read one preamplifier output falls near vss and the off reset switch leaked 0.49 nA from a sampling node. Reset switches of 0.3/0.13 bring the threshold error there to 0.75 mV.
+
+## Earlier blocks
+
+- **Hold-cell switches at slow_cold.** At ss, -20 C and 1.08 V the minimum-length switches had a dead zone near 0.5 V, the access path reached 107 to 169 kOhm, phi2 rang and one phi1 left 4.4 % of a capacitor uncleared. Switches of L = 0.3 to 0.4 um (headroom section) bring the worst path to 14.8 kOhm and the clear to 0.03 %.
 - **Cx larger than planned.** The switch junctions add about 4 fF to each plate, so the mean plate-to-ground capacitance is about 6 fF, not 2.5 fF. Cx is 6.7 fF. The residue at the hot corners is about 0.14 % per access, near the 0.5 LSB limit.
 - **Sampler tracking at slow_cold.** A 0.5/1 um reset TG left -0.28 % after 105 ns. The reset TG is now 1/1 um with two fingers and the input TGs 2/4 um, which leaves under 0.0003 %.
 - **Memory after a clear (open).** The clear TG shorts the two plates but leaves them at a floating common level; the bottom plate's ground charge then brings back about 0.8 % of the old value at the next access. Clearing each plate to VCM would remove it, at the cost of a VCM port on the cell.
@@ -52,11 +88,11 @@ The pixel common mode of 0.4 to 0.8 V with 75 mV a side stays inside the range w
 - **Comparator read the output common mode.** The first comparator compared outp alone with VCMTEST. It was replaced by a capacitive front end (89 fF from each output, 178 fF from the reference drives, reset to vdd/4 while the sequencer's track line is high) that stores the differential output of a trial's last integration and compares the read with it.
 - **Comparator gates kicked by the latch.** With the PMOS StrongARM pair's gates on the floating sampling nodes, the tail step at each strobe lifted the gates by about 0.2 V through Cgs, by a signal-dependent amount, so threshold errors reached 12 to 24 mV at the slow and fast corners and mismatch offsets -24 to +10 mV. Gate tunnelling of the large pair also drifted the floating nodes by 0.8 mV a strobe. A static preamplifier (PMOS 24/1 pair, rhigh loads of about 45 kOhm, gain about 5) now sits between the sampling nodes and the latch, so they see only static gates. The threshold error is 0.3 to 0.8 mV at the four corners without mismatch.
 - **Comparator search in the bench.** At reltol 1e-3 ngspice left about 1 mV of charge error on the floating nodes, and trip points repeated in patterns. The comparator deck runs at reltol 1e-4.
-- **Wrong trim decisions under mismatch (open).** In the trim's mismatch sample 3 at typical the comparator said "below" at the code-20 and code-21 trials, whose change from the last integration to the read was 32 and 62 mV above the 1195 mV threshold, and the search ended at code 21, 2.13 LSB from Cptotal. The other seven samples ended at codes 18 to 20. The block bench swaps the comparator's inputs only between trip-point searches, while the sequencer swaps them between the two strobes of one read with the sampling nodes floating, so that case is the first to put into the comparator deck.
-- **Comparator offset (open).** Over 8 mismatch samples at typical the offset referred to the differential change is -7.4 to +4.2 mV (sigma 3.9 mV, mean -3.5 mV), above the 4 mV aim. One LSB moves the change by about 25 mV, so this is at most 0.3 LSB. The mismatch of the pair, the loads and the latch taken one group at a time each gave at most 1.8 mV, and the cause of the larger combined spread and the negative mean is not found yet.
-- **OTA input capacitance (open).** With gm1 = 0.83 mS for Cc = 4 pF, the PMOS pair needs about 44 fF per side, which pushes the bus node past the 200 fF of the noise budget. The pair's tail also has only 63 mV of headroom at slow_cold.
-- **OTA common-mode loop at slow_cold (open).** With the tail in triode, the output common mode feeds back through CH and the bus into the tail, and the CMFB loop's phase margin falls to 18 deg.
-- **OTA gain at fast_hot (open).** Short cascodes went into triode; longer cascodes and a longer triode resistor recovered 8 dB, but the gain is 62 dB against 66 dB.
-- **OTA settling at slow_hot (open).** 131 ns against 100 ns; more current in both stages still fits the power budget.
+- **Wrong trim decisions under mismatch.** In the trim's mismatch sample 3 at typical the comparator said "below" at the code-20 and code-21 trials, whose change from the last integration to the read was 32 and 62 mV above the 1195 mV threshold, and the search ended at code 21, 2.13 LSB from Cptotal. The other seven samples ended at codes 18 to 20. The block bench swaps the comparator's inputs only between trip-point searches, while the sequencer swaps them between the two strobes of one read with the sampling nodes floating, so that case went into the comparator deck, which found the cause (comparator section).
+- **Comparator offset.** Over 8 mismatch samples at typical the offset referred to the differential change is -7.4 to +4.2 mV (sigma 3.9 mV, mean -3.5 mV), above the 4 mV aim. One LSB moves the change by about 25 mV, so this is at most 0.3 LSB. The mismatch of the pair, the loads and the latch taken one group at a time each gave at most 1.8 mV, and the cause of the larger combined spread and the negative mean was the charge sharing at the swap (comparator section).
+- **OTA input capacitance.** With gm1 = 0.83 mS for Cc = 4 pF, the PMOS pair needs about 44 fF per side, which pushes the bus node past the 200 fF of the noise budget. The pair's tail also has only 63 mV of headroom at slow_cold. The NMOS pair of 20/0.2 um has about 26 fF a side and 0.09 V on its tail at slow_cold.
+- **OTA common-mode loop at slow_cold.** With the tail in triode, the output common mode fed back through CH and the bus into the tail, and the CMFB loop's phase margin fell to 18 deg. The new OTA's common-mode margin is 126 deg there.
+- **OTA gain at fast_hot.** Short cascodes went into triode and the gain was 62 dB. The new OTA gives 71 dB there.
+- **OTA settling at slow_hot.** 131 ns against 100 ns. The new OTA, at 282 uA, settles in 66 ns there in the block bench.
 - **OTA common-mode offset.** The CMFB replica left 6.6 mV of systematic offset from drain-voltage differences; a wider replica device brings it to 1.6 mV at typical.
 - **Bias divider current.** The first divider drew 11.3 uA at fast_hot; longer resistors bring it to 9.5 uA.
