@@ -21,8 +21,8 @@ also stands in ``signoff/pending``.
        plate swap reverses that voltage and pushes about 170 fC per side onto the floating input
        buses, which then sit about 0.15 V above the input pair's range at slow_cold.
      - breaks neff, tdi, settling
-     - One common-mode level, VCM = 0.45 VDD, on input and output buses; the OTA input pair works
-       at VCM.
+     - One common-mode level, VCM = VDD/2, on input and output buses; the OTA's NMOS input pair
+       works at VCM with 0.09 V on its tail at slow_cold.
      - ``column`` prints ``input_cm_mv`` (largest input-bus common-mode error at the end of phi2);
        ``loop`` is biased at the phi2 operating point.
    * - R2
@@ -30,10 +30,11 @@ also stands in ``signoff/pending``.
        swap puts that charge on the input bus, a gain the trim absorbs, so the code lands more than
        2 LSB below Cptotal.
      - breaks trim_error
-     - Cx, a fixed MIM in negative feedback equal to the mean plate-to-ground capacitance, flushed
-       in phi1 and connected in phi2. Its value follows the schematic estimate (6.7 fF) until the
-       array is extracted.
-     - ``column`` prints ``cg_lsb`` (from its AC run of the array) beside ``trim_error_lsb``.
+     - Cx, a fixed MIM in negative feedback equal to the capacitance that a swap moves with each
+       plate of the drawn array (about 23.5 fF with the output switch's channel charge), flushed
+       in phi1 and connected in phi2.
+     - ``column`` prints ``cg_off_ff`` (its AC run of the extracted array, switches off) and
+       ``cx_ff`` beside ``trim_error_lsb``.
    * - R3
      - The input-bus reset noise covers the whole bus node, not CS alone; with the planned node it
        alone nearly fills the noise budget.
@@ -98,7 +99,8 @@ also stands in ``signoff/pending``.
        bus would pass every row.
      - ships a wrong layout
      - A configuration of kind analog for the hold array, with its extracted netlist in the column.
-     - Not built (the array is not drawn yet): pending as ``hold_array_analog``.
+     - ``signoff/hold_array.toml``: DRC, LVS, the array's Cptotal row, and a planted layout fault
+       (a switch drawn onto the wrong plate) that LVS catches.
    * - C5
      - Successive looks at one scene line are 18 slots apart, not one line time, so a scene that
        moves one row a line smears over most of a row.
@@ -128,13 +130,15 @@ also stands in ``signoff/pending``.
      - breaks trim_error, neff
      - With the common mode held, the increments stay within 34 to 41 mV over a whole trial at
        typical. The gain at full-scale swing is a corner figure.
-     - ``memory`` reads; ``gain_fs_db`` of ``loop`` is not built yet (pending).
+     - ``memory`` reads; ``gain_fs_db`` of ``loop`` (row ``gain_fs``, every corner).
    * - R12
      - Thresholds of both device types are about 0.47 V at slow_cold, so a transmission gate at
        mid-rail nearly stops conducting and phi2 does not settle.
      - breaks settling, neff, tdi at slow_cold
-     - Not fixed yet: a gate drive that conducts over the whole swing, from a headroom analysis.
-     - ``settle`` and ``column`` at slow_cold (pending).
+     - The threshold falls steeply with channel length (halo implant): switches of L = 0.3 to
+       0.4 um conduct over the whole swing with plain gate drive (headroom analysis in the
+       design notes), so no gate is boosted and no device sees more than its supply.
+     - ``settle`` and ``column`` at slow_cold, on the extracted array.
    * - R13
      - A whole CI run needs about 250 core-minutes when every long run finishes.
      - costs CI time
@@ -144,8 +148,9 @@ also stands in ``signoff/pending``.
      - At slow_cold the PMOS pair's tail and the lowest output meet with no margin, and a triode
        tail closes a positive common-mode path.
      - breaks cm_phase_margin, settling at slow_cold
-     - Not fixed yet: input stage and VCM chosen together from a written headroom analysis.
-     - ``loop``, ``settle`` and ``column`` at slow_cold (pending).
+     - VCM = VDD/2 and an NMOS input pair, chosen together in the headroom analysis of the design
+       notes; 30 ns of slewing in the settling budget.
+     - ``loop``, ``settle`` and ``column`` at slow_cold.
    * - R15
      - The switched-capacitor CMFB leaves its replica's gate error undivided, a few mV, which the
        old comparison read as 0.14 LSB per mV.
@@ -156,22 +161,22 @@ also stands in ``signoff/pending``.
      - At the loss-neutral code the read is 600 mV x CH/(CH + Cg), not 600 mV, so a threshold at
        606.8 mV lands 1.2 LSB high; Cx and Cg do not track over the cap corners.
      - breaks trim_error
-     - VCMTEST includes the Cg gain, computed by the bench from the AC run of the array.
-       abs(Cx - Cg) is 0.65 LSB at typical (over the 0.5 LSB aim) until Cx is set from the
-       extraction.
-     - ``column`` prints ``cg_lsb``, ``cx_residue_lsb`` and ``vcmtest_mv`` beside
-       ``trim_error_lsb``.
+     - VCMTEST includes the Cg gain, with Cg taken as Cx, which is sized to the drawn plates. Cx is
+       a MIM and the extracted wiring does not follow the cap corner, so the residue moves by
+       about 1.4 LSB at the cap corners (pending as ``cx_residue``).
+     - ``column`` prints ``cx_ff`` and ``vcmtest_mv`` beside ``trim_error_lsb`` at every corner.
    * - R17
      - Holding the CMFB node at its bias in a clear slot opens the loop and leaves C5 and C6 with
        the error.
      - breaks the common-mode limits and the trial memory
      - No hold in trials; the phi1 short of the first-stage outputs keeps the loop closed and
        balanced. Tying the outputs to vcm was tried and pulled vcm itself down (design notes).
-     - ``memory`` at typical; its slow corners wait for R12 and R14 (pending).
+     - ``memory`` at typical (pending for the other corners as ``trial_memory_corners``).
    * - R18
      - The noise bench took the island from the bus voltage noise and printed a reset term below
        sqrt(2kT/CS).
      - the noise row could pass a failing design
      - The island comes from an AC run of the bus with the pixel at AC ground; the bench fails
        when the reset term falls below the floor.
-     - ``noise`` at typical (``island_ff``, ``reset_floor_uv``) and its unit tests.
+     - ``noise`` at typical (``island_ff``, ``reset_floor_uv``) and its unit tests. On the
+       extracted array the bench's phi1 operating point does not converge yet (pending).

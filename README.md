@@ -10,7 +10,7 @@ Two measures cancel the charge that the long capacitor buses take. Every access 
              +--[hold_array: 17 x (2 x CH 400 fF, swap switches, clear)]--+
              +--[cb_bank: 2 x 7 bits, positive feedback; Cx, negative]----+
              +-----------------[ota: two-stage Miller, SC CMFB]-----------+-- outp, outn
- ibias --[bias: mirror, VCM = 0.45 VDD]-- vcm (sense pin)                 |
+ ibias --[bias: mirror, VCM = VDD/2]-- vcm (sense pin)                    |
  clk, phi1, phi1e, phi2, rst_n, test, code_in, load --[tdi_ctrl]--[drivers]--> switches
  vcmtest -------------------------------[comparator: StrongARM, input swap]<--+
 ```
@@ -59,7 +59,7 @@ The scene must move one row pitch in 17/16 of a line time (about 4.5 us), becaus
 
 In test mode (test high) the sequencer runs one idle line and then seven trials on capacitor 0, most significant bit first. A trial clears the capacitor, integrates the 150 mV test step 16 times and reads it. The comparator stores the differential output of the last integration (which carries the sum with the opposite sign) on capacitors and compares the change to the read with 4 (VCMTEST - vcm), so the output common mode never reaches the decision and the OTA offset reaches it only as about 0.25 Vos. It decides twice, with its inputs swapped between the strobes, and the bit is cleared only when both say "above". The search runs in a working register, and the Cb code loads when `done` rises.
 
-VCMTEST is set against the `vcm` sense pin so that the threshold sits half an output step above the change at the loss-neutral code, where the read is 600 mV x CH/(CH + Cg):
+VCMTEST is set against the `vcm` sense pin so that the threshold sits half an output step above the change at the loss-neutral code, where the read is 600 mV x CH/(CH + Cg) and Cg is the capacitance that a swap moves with each plate:
 
     VCMTEST - vcm = (1200 mV x CH/(CH + Cg) + 0.5 x 256 x 37.5 mV x LSB/CH) / 4
 
@@ -77,7 +77,7 @@ With Cg = 6.0 fF and an LSB of 1.065 fF (the column bench's AC run of the array 
 | rst_n, test, load, code_in[6:0] | in | reset, test mode, direct code load |
 | vcmtest | in | comparison level for the trim, about 299 mV above vcm (see above) |
 | outp, outn | out | integrator outputs |
-| vcm | out | 0.45 VDD, sense only |
+| vcm | out | VDD/2, sense only |
 | code[6:0], done | out | Cb code, end of search |
 | line_start, read_valid | out | slot 0 of a line, complete read |
 
@@ -86,11 +86,12 @@ With Cg = 6.0 fF and an LSB of 1.065 fF (the column bench's AC run of the array 
 | path | contents |
 |---|---|
 | xschem/ | leaf cells: ota, bias, sampler, hold_cell, cb_bank, comparator, driver (one driver a control line) |
-| spice/hold_array.spice | 17 hold cells on the buses, with estimated wire loads |
+| spice/hold_array.spice | 17 hold cells on the buses (the schematic that the drawn array is checked against) |
+| layout/ | the Magic script that draws the hold array, and the script of its pictures |
 | spice/tdi_column.spice | column top, with the sequencer through d_cosim |
 | rtl/tdi_ctrl.sv | sequencer and trim search |
-| benches/ | column, trim, memory and power (column.py), loop, settle, noise and comparator decks, measurement code |
-| signoff/ | sign-off configuration, locked limits, open items |
+| benches/ | column, trim, memory and power (column.py), loop, settle, noise, comparator and array decks, measurement code, crossed corners |
+| signoff/ | sign-off configurations of the column and of the drawn array, locked limits, open items |
 | doc/ | design review and design notes |
 
 ## Commands
@@ -99,8 +100,13 @@ The column at typical, and a plot of its TDI frame (`doc/tdi_frame.png`, needs m
 
     make frame
 
+Pictures of the drawn array (`doc/hold_array.png`, `doc/hold_cell_layout.png`, needs KLayout), and the short bench of every block at the crossed corners, outside CI:
+
+    make pictures
+    make crossed
+
 The test command, which CI runs:
 
     make test
 
-It builds the netlists and the sequencer from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, xschem and Icarus Verilog. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+It builds the netlists, the sequencer and the hold-array layout from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, xschem, Icarus Verilog and Magic. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
