@@ -45,6 +45,16 @@ The frame above is the column run at typical of that CI run (schematic), plotted
 
 The column runs one ngspice thread. In that CI run a whole column run (trim and 20-line scene, 490 slots) took 62 to 72 minutes, a trim sample 22 to 24 minutes, the memory run 15 minutes and the power run 7 minutes.
 
+## Hold array
+
+The 17 hold cells are drawn by one Magic script, `layout/hold_array.tcl`, with the kit's device generators for the transistors and the MIM layers painted in place. Each cell is 30.4 um tall and 66 um wide. Its two 400 fF capacitors sit side by side about a central channel that carries the four buses on Metal4 in the mirror order outp, inn, inp, outn, 2.4 um apart. The switches of each capacitor form a row below it. A bus terminal drops from the row to its track below, while the plates rise to theirs above, so no bus wire runs beside a plate wire. Nothing is wired under the MIM bottom plates, and a row of dummy capacitors, both plates on vss, closes each end.
+
+![the drawn hold array, turned on its side](doc/hold_array.png)
+
+![two hold cells](doc/hold_cell_layout.png)
+
+`signoff/hold_array.toml` checks the array alone: DRC with the kit's KLayout deck, LVS against `spice/hold_array.spice` and the hold cell, and the array's Cptotal from the extracted netlist (17.9 fF at typical in the run of `signoff run signoff/hold_array.toml` on commit 6cd2065). A planted slip in the script, the nMOS of a swapped-access output switch drawn onto the wrong plate, must fail LVS. The column configuration takes the extracted array in every run.
+
 ## Operation
 
 A line is 17 slots of 250 ns. In slot r (0 to 15) pixel row r is integrated onto capacitor (L - r) mod 17 of line L, so one scene line always lands on the same capacitor, and slot 16 reads the capacitor that took row 15. The polarity of an access follows the parity of its row, and the read is a normal access, so every capacitor starts and ends positive. The idle capacitor is cleared over the whole line before its first use.

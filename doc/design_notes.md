@@ -47,6 +47,23 @@ For the input stage, an NMOS pair of 20/0.2 um at 25 uA a side needs Vgs = 0.433
 
 The pixel common mode of 0.4 to 0.8 V with 75 mV a side stays inside the range where the L = 0.3 um gates conduct, so the sampler needs no narrower input range.
 
+## Crossed corners
+
+Each block's short bench ran once at the four crossings outside the locked corners, from scratch copies of the decks with the kit's corner models: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss at -20 C and 1.08 V with the bcs resistor and capacitor corners, and ff at 85 C and 1.32 V with the wcs ones. `make crossed` runs the project's own decks at the same crossings, and has not been run whole yet.
+
+| block and bench | ss, -20 C, 1.32 V | ff, 85 C, 1.08 V | ss with bcs | ff with wcs |
+|---|---|---|---|---|
+| OTA, loop gain / PM / CM PM (dB, deg) | 76.9 / 91.6 / 137.5 | 69.4 / 86.5 / 126.1 | 75.0 / 85.8 / 117.6 | 71.1 / 92.1 / 133.2 |
+| OTA, gain at +-300 mV (dB) | 76.5 | 67.3 | 73.5 | 69.8 |
+| OTA with the array, settling (ns) | 74.0 | 53.7 | 62.7 | 67.7 |
+| hold cell, worst access path (kOhm) | 5.7 | 5.8 | 14.8 | 4.0 |
+| hold cell, leakage per capacitor over a line | | 36 to 46 pA (0.13 to 0.16 %) | | 15.7 to 16.1 pA |
+| sampler, tracking error after 105 ns | under 5e-4 % | under 5e-4 % | under 5e-4 % | under 5e-4 % |
+| drivers, worst edge (ns) | 0.31 | | 0.43 | |
+| comparator, threshold error (mV) | 0.25 | 0.75 | 0.25 | 0.75 |
+
+The settling runs used a stand-in hold cell with the new switch sizes before the cell was final. One case fails: at ff, 85 C and 1.08 V the plates of an idle cell lose 0.13 to 0.16 % of their charge over a line, against the 0.1 % of the leakage budget. It is listed with the leakage at fast_hot in `signoff/pending`. The noise and memory benches were not run at the crossings.
+
 ## Hold array layout
 
 - **Input bus next to the output bus.** The first drawing put the four buses 1.2 um apart and the local input and output tracks of each cell side by side. Cptotal came out at 92.8 fF (87 LSB). The buses now sit 2.4 um apart in the mirror order, the input-bus switches sit next to the channel so that the input track is short, and the output track runs below the device row, away from the input track. Cptotal is now 17.9 fF.
