@@ -106,8 +106,10 @@ alter vcb dc = 0
 alter vcbb dc = $supply
 * pixel at AC ground, bus driven +-1 V about vcm
 alter vpixp acmag = 0
-alter rdrn resistance = 1e-3
-alter rdrp resistance = 1e-3
+* 1 ohm rather than a short: with the drawn array the phi1 operating point did not converge while the
+* differential feedback inductors and the drive met through 1 mohm
+alter rdrn resistance = 1
+alter rdrp resistance = 1
 alter vdrn acmag = 1
 alter vdrp acmag = 1
 alter vdrp acphase = 180

@@ -20,7 +20,8 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Noise bench without a DC solution in phi2.** The floating buses and plates made the phi2 operating point fail. A 100 Gohm shunt on every node fixes it, but the shunt is noisy, so the noise is integrated from 1 MHz, where its share is about 15 uV. The first transfer figure was 1.6 mV because the probe read the buses, which include the switch noise; it now reads across the holding capacitor's plates.
 
 - **Settle bench on the drawn array.** The settle bench started cell 3 with initial conditions on its plates and on the MIM model's inner node, which sits behind a 55 mOhm series resistor. The extracted array has no such inner node, so ngspice stopped on the `.ic` line. The bench now charges cell 3 the way the sampler does, with two integrations from bench-driven sampling capacitors, and reads it in the test slot. At typical it gave 76.1 ns on the extracted array.
-- **Noise bench without a phi1 operating point (open).** With the extracted array the noise bench's phi1 operating point does not converge, although the phi2 one does, so the bench prints no value. With the schematic array and the new OTA it printed 627 uV (reset 427, transfer 434, flush 149 uV, island 220 fF). A noiseless OTA macromodel in the same bench still left 338 uV of transfer, which comes from the switches that open together with the holding capacitor. Opening the input-bus switches of the accessed cell before its output switches (bottom-plate sampling at the end of phi2) is the next step.
+- **Noise bench without a phi1 operating point.** With the extracted array the noise bench's phi1 operating point did not converge, so the CI run of commit 6cd2065 printed no value. The island drive met the differential feedback inductors through 1 mOhm. With 1 Ohm the operating point converges, and a scratch run of that deck at typical gave 749 uV (reset 539, transfer 499, flush 149 uV) with an island of 350 fF.
+- **Noise far over budget on the drawn array (open).** The extracted input buses bring the island from 220 fF (schematic array) to 350 fF, and the transfer term from 434 to 499 uV. A noiseless OTA macromodel in the schematic bench still left 338 uV of transfer, which comes from the switches that open together with the holding capacitor. Opening the input-bus switches of the accessed cell before its output switches (bottom-plate sampling at the end of phi2) and keeping the input buses further from each other and from the control lines are the next steps.
 - **Column slower with the drawn array.** The memory run at typical took 24.4 minutes with the extracted array and the larger switches, against 15 minutes before. The column bench now limits its step to 20 ns instead of 5 ns between phase edges, which saved 14 % in an earlier 6 us test; the step size is still set by the local error between the edges.
 - **Effective plate capacitance.** The AC run of the extracted array gives 15.7 fF from each plate to the rest with its switches off. A plate whose output switch opens also keeps part of that switch's channel charge, which grows with the plate voltage, so the capacitance that a swap moves is about 8 fF larger (17.1 fF against 9.2 fF for the schematic cell). Cx is sized to the effective value of the drawn plate, about 23.5 fF, and the trim level is taken from Cx instead of the switches-off figure. Cx is a MIM and follows the cap corner while the extracted wiring does not, so the residue moves by about 1.4 LSB at the cap corners.
 
