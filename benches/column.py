@@ -19,7 +19,7 @@ import tdi_scene as timeline  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = 17
-LINES = 20
+LINES = 18
 SOURCE_OHMS = 2000
 SAVED = ["outp", "outn", "vcm", "xcol.inp", "xcol.inn", "done", "line_start", "read_valid"] + [f"code{bit}" for bit in range(6, -1, -1)]
 
