@@ -17,37 +17,35 @@ Two measures cancel the charge that the long capacitor buses take. Every access 
 
 ## Results
 
-Figures from the schematic with estimated wire loads (no layout is drawn yet), all from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone of commit 2993642 on 2026-12-20, which ended SIGNOFF OPEN in 74 minutes on 8 cores. The commits after it rewrite the text of the AC deck (same circuit, same figures in a run at typical) and the documents. Every miss stands in `signoff/pending` with its reason.
+Figures from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone of commit 6cd2065 on 2026-12-20, which ended SIGNOFF FAIL after 113 minutes on 8 cores: tdi_typ and trial_memory failed without a row in `signoff/pending`, and output_cm stood there although it was met. The commits after it list those three correctly, cut the column's scene from 20 to 18 lines (the reads that N_eff and the TDI error use are unchanged, so are their figures) and let the noise bench converge on the drawn array. The column and its benches run on the extracted hold array (`extracted`); the OTA, bias, sampler, Cb bank, comparator and drivers are schematics. Every miss stands in `signoff/pending` with its reason.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Effective stages after trim, column (stages) | >= 15.2 | 15.98 | 17.03 | 16.11 | 16.11 |
-| Trim code against Cptotal, column (LSB) | <= 2 | 0.77 | 12.03 (missed) | 1.08 | 0.59 |
-| Largest TDI read error of a moving scene (% FS) | <= 5 | 2.06 | 8.84 (missed) | 2.27 | 1.24 |
-| OTA DC gain, transfer configuration (dB) | >= 66 | 74.4 | 76.3 | 72.6 | 62.3 (missed) |
-| Differential loop phase margin (deg) | >= 55 | 81.0 | 82.4 | 77.7 | 76.5 |
-| CMFB loop phase margin (deg) | >= 55 | 94.4 | 10.8 (missed) | 83.6 | 98.6 |
-| Settling of a 600 mV step to 0.1 %, OTA with the hold array (ns) | <= 100 | 60.9 | 139.6 (missed) | 130.9 (missed) | 58.1 |
-| Output common mode at the in-range trial reads (mV, own row) | <= 7 | 2.9 | 3.3 | 4.6 | 15.5 (missed) |
-| Input-bus common mode at phi2 ends (mV, own row) | <= 30 | 30.4 (missed) | 151.9 (missed) | 82.8 (missed) | 33.4 (missed) |
-| Column power, two lines of TDI (mW) | <= 0.6 | 0.353 | | | |
-| Input-referred noise per integration, from .noise (uV) | <= 500 | no value (missed) | | | |
-| Trial memory, read after an over-range trial (LSB, own row) | <= 0.25 | 0.00001 | | | |
+| Effective stages after trim, column (stages) | >= 15.2 | 16.17 | 16.06 | 15.93 | 16.39 |
+| Trim code against Cptotal, column (LSB) | <= 2 | 4.21 (missed) | 6.63 (missed) | 5.65 (missed) | 3.50 (missed) |
+| Largest TDI read error of a moving scene (% FS) | <= 5 | 5.41 (missed) | 5.51 (missed) | 6.42 (missed) | 4.55 |
+| OTA DC gain, transfer configuration (dB) | >= 66 | 73.1 | 75.0 | 70.2 | 71.1 |
+| OTA gain at +-300 mV differential output (dB, own row) | >= 66 | 72.5 | 73.7 | 69.8 | 69.8 |
+| Differential loop phase margin (deg) | >= 55 | 89.0 | 89.7 | 87.9 | 87.6 |
+| CMFB loop phase margin (deg) | >= 55 | 132.6 | 125.9 | 126.0 | 128.3 |
+| Settling of a 600 mV step to 0.1 %, OTA with the extracted array (ns) | <= 100 | 76.0 | 93.5 | 90.0 | 63.5 |
+| Output common mode at the in-range trial reads (mV, own row) | <= 7 | 1.7 | 3.2 | 4.6 | 6.1 |
+| Input-bus common mode at phi2 ends (mV, own row) | <= 30 | 111.6 (missed) | 84.6 (missed) | 125.6 (missed) | 138.5 (missed) |
+| Column power, two lines of TDI (mW) | <= 0.6 | 0.397 | | | |
+| Input-referred noise per integration, from .noise (uV) | <= 500 | no value in CI; 749 in a scratch run (missed) | | | |
+| Trim code against Cptotal, 8 mismatch samples at typ (LSB) | <= 2 | 4.0 to 4.3 (missed) | | | |
+| Trial memory, read after an over-range trial (LSB, own row) | <= 0.25 | no value (missed) | | | |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
 
-The trim codes were 18, 31, 20 and 18 against Cptotal of 18.77, 18.97, 18.92 and 18.59 LSB (typ, slow_cold, slow_hot, fast_hot). At slow_cold the switches barely conduct and the input stage has no headroom, so the trim lands 12 LSB high and the column over-compensates, which is why its N_eff reads above 16 while its TDI error misses. Over the 8 mismatch samples at typical the trim error was 0.06 to 0.89 LSB in seven samples and 2.13 LSB in sample 3 (code 21), which misses the 2 LSB of the trim_mismatch row. The noise bench gave no value because its island capacitance now reads 210.8 fF at 10 MHz and 206.3 fF at 20 MHz, past its own 2 % flatness check. Before the first-stage short of phi1 was added, the same deck printed 610 uV (reset 410 uV, transfer 426 uV, flush 149 uV).
+The trim codes were 21, 22, 21 and 22 against Cptotal of 16.8, 15.4, 15.4 and 18.5 LSB (typ, slow_cold, slow_hot, fast_hot). Cx came out at 23.4 fF, about 4 LSB more than the plates' effective capacitance, so the search aims 4 LSB high, and all 8 mismatch samples land at code 21. The over-trim keeps N_eff above 16, while the reads stay 4.5 to 6.4 % below their ideal sums because the net feedback capacitance CH + Cx costs that much gain. The noise bench printed no value in CI, since its phi1 operating point did not converge on the drawn array. The memory run stopped on an Icarus time reversal in a clear slot.
 
-From the AC run of the array at typical, Cptotal is 20.0 fF (18.8 LSB of 1.065 fF), the mean plate-to-ground capacitance Cg is 6.0 fF and Cx is 6.7 fF (a residue of 0.65 LSB). The trim's VCMTEST is then 298.8 mV above vcm.
+From the AC run of the extracted array at typical, Cptotal is 17.9 fF (16.8 LSB of 1.066 fF), each plate has 15.7 fF to the rest with its switches off, and Cx is 23.4 fF. The trim's VCMTEST is then 286.6 mV above vcm.
 
-![TDI frame at typical](doc/tdi_frame.png)
-
-The frame above is the column run at typical of that CI run (schematic), plotted by `benches/plot_frame.py`: the differential output over the 20 TDI lines, and each read after the dark read is subtracted against its ideal sum (reads of 588, 588 and 295 mV against 600, 600 and 300 mV).
-
-The column runs one ngspice thread. In that CI run a whole column run (trim and 20-line scene, 490 slots) took 62 to 72 minutes, a trim sample 22 to 24 minutes, the memory run 15 minutes and the power run 7 minutes.
+The column runs one ngspice thread. In that CI run a whole column run (trim and 20-line scene, 490 slots) took 93 to 108 minutes, a trim sample 33 to 36 minutes and the power run 11 minutes.
 
 ## Hold array
 
-The 17 hold cells are drawn by one Magic script, `layout/hold_array.tcl`, with the kit's device generators for the transistors and the MIM layers painted in place. Each cell is 30.4 um tall and 66 um wide. Its two 400 fF capacitors sit side by side about a central channel that carries the four buses on Metal4 in the mirror order outp, inn, inp, outn, 2.4 um apart. The switches of each capacitor form a row below it. A bus terminal drops from the row to its track below, while the plates rise to theirs above, so no bus wire runs beside a plate wire. Nothing is wired under the MIM bottom plates, and a row of dummy capacitors, both plates on vss, closes each end.
+The 17 hold cells are drawn by one Magic script, `layout/hold_array.tcl`, with the kit's device generators for the transistors and the MIM layers painted in place. Each cell is 30.4 um tall and 71 um wide, and the array with its dummies covers 0.041 mm2. Its two 400 fF capacitors sit side by side about a central channel that carries the four buses on Metal4 in the mirror order outp, inn, inp, outn, 2.4 um apart. The switches of each capacitor form a row below it. A bus terminal drops from the row to its track below, while the plates rise to theirs above, so no bus wire runs beside a plate wire. Nothing is wired under the MIM bottom plates, and a row of dummy capacitors, both plates on vss, closes each end.
 
 ![the drawn hold array, turned on its side](doc/hold_array.png)
 
@@ -73,7 +71,7 @@ VCMTEST is set against the `vcm` sense pin so that the threshold sits half an ou
 
     VCMTEST - vcm = (1200 mV x CH/(CH + Cg) + 0.5 x 256 x 37.5 mV x LSB/CH) / 4
 
-With Cg = 6.0 fF and an LSB of 1.065 fF (the column bench's AC run of the array at typical, schematic) that is 298.8 mV. A code can also be loaded directly through `code_in` and `load`. With `load` held high in test mode, every trial runs at `code_in` instead of the search's trial code, which characterises the trim (the memory bench uses it).
+The bench takes Cg as the value of Cx, which is sized to the plates' effective capacitance; with Cx = 23.4 fF and an LSB of 1.066 fF (the column bench's AC run of the extracted array at typical) that is 286.6 mV. A code can also be loaded directly through `code_in` and `load`. With `load` held high in test mode, every trial runs at `code_in` instead of the search's trial code, which characterises the trim (the memory bench uses it).
 
 ## Pins
 
