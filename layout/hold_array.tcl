@@ -46,6 +46,8 @@ set row 8.4
 set cap_y 12.1
 set channel 6.0
 set device_pitch 1.7
+# a bus terminal drops to its track this far out from the device centre, clear of the gate wire
+set bus_drop 0.6
 set bus_x {outp -3.4 inn -1.0 inp 1.0 outn 3.4}
 set track_y {vss 0.4 in 1.0 seln 1.6 sels 2.2 clr 2.8 seln_b 3.4 sels_b 4.0 clr_b 4.6 vdd 5.2 out 5.9 top 10.2 bottom 10.9}
 set side_bus {-1 {in inn out outp} 1 {in inp out outn}}
@@ -123,9 +125,8 @@ foreach {kind spec} $size {
     select cell gen_$kind
     delete
     set found [pins $def]
-    lassign [dict get $found D] drain_x drain_y
     lassign [dict get $found S] source_x source_y
-    lassign [dict get $found G] gate_x gate_y
+    set gate_y [lindex [dict get $found G] 1]
     dict set device $kind [dict create def $def count $count pin [expr {abs($source_x)}] \
         offset $source_y gate [expr {$source_y - $gate_y}]]
 }
@@ -163,7 +164,7 @@ set well [list [expr {[tcl::mathfunc::min {*}$pmos_x] - 0.8}] [expr {[dict get $
 foreach item $items {
     lassign $item kind xd gate drain source
     set pin [dict get $device $kind pin]
-    if {$drain in {in out}} { set xdrain [expr {$xd - 0.6}] } else { set xdrain [expr {$xd - $pin}] }
+    if {$drain in {in out}} { set xdrain [expr {$xd - $bus_drop}] } else { set xdrain [expr {$xd - $pin}] }
     foreach {net xp} [list $drain $xdrain $source [expr {$xd + $pin}]] { dict lappend span $net $xp }
 }
 dict lappend span top [dict get $places top_stack]
@@ -198,7 +199,7 @@ proc capacitor {side base} {
 }
 
 proc hold_cell {index} {
-    global pitch row items device track_y bus_x side_bus span places well pin_x edge
+    global pitch row items device track_y bus_x side_bus span places well pin_x edge bus_drop
     set base [expr {$index * $pitch}]
     set y [expr {$base + $row}]
 
@@ -214,7 +215,7 @@ proc hold_cell {index} {
             terminal [expr {$xd + $pin}] $y
             terminal [expr {$xd - $pin}] $y
             if {$drain in {in out}} {
-                set xb [expr {$xd + $side * 0.6}]
+                set xb [expr {$xd + $side * $bus_drop}]
                 rect metal2 [expr {$xd + $pin}] [expr {$y - 0.1}] [expr {$xb + $side * 0.2}] [expr {$y + 0.3}]
                 jumper $xb [expr {$y + 0.1}] [expr {$base + [dict get $track_y $drain]}]
             } else {
