@@ -64,8 +64,9 @@ xarr vdd 0 inp inn outp outn
 + idle idle_b idle idle_b idle idle_b
 + hold_array
 
-* Sampling capacitors, driven by the bench: in slots 4 and 5 their input plates fall 0.6 V
-* a side at the start of phi2, which leaves 150 mV a side on cell 3 each time. In phi1 the
+* Sampling capacitors, driven by the bench: in slots 4 and 5 their input plates step 0.6 V
+* a side, in opposite directions, at the start of phi2, which leaves 150 mV a side on cell 3
+* each time. In phi1 the
 * first stage has no DC feedback and the operating point does not converge, so the run
 * starts from rest and charges cell 3 the way the sampler does.
 xcsp inp csp cap_cmim w=8.1u l=8.1u m=1
