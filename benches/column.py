@@ -170,18 +170,23 @@ POWER_START = 4
 
 
 def guard_points():
-    """Breakpoints 0.3 and 0.5 ns after every clock edge of a trial's last integration and its read,
-    where the comparator works, up to the edge that ends the read.
+    """Breakpoints 0.3 and 0.5 ns after every clock edge of a trial's clear slot, and of its last
+    integration and read, where the comparator works, up to the edge that ends the read.
 
     The sequencer sees each clock edge 0.5 ns late. Landing on it in one short step from a breakpoint
-    keeps ngspice from taking that step back past a point that Icarus has already passed.
+    keeps ngspice from taking that step back past a point that Icarus has already passed. The clear
+    slot needs them because the outputs come back from the rails there after an over-range trial.
     """
-    points = [(0.0, 0.0)]
+    edges = set()
     for bit in range(timeline.BITS - 1, -1, -1):
         read = timeline.trial_read_slot(bit)
-        for edge in range(2 * 16 + 1):
-            at = (read - 1) * timeline.SLOT + edge * timeline.CLOCK / 2
-            points += [(at + 0.3e-9, 0.0), (at + 0.5e-9, 1e-3), (at + 0.7e-9, 0.0)]
+        clear = read - timeline.TRIAL_SLOTS + 1
+        for first, count in ((clear, 16), (read - 1, 2 * 16 + 1)):
+            edges.update(round(2 * first * timeline.SLOT / timeline.CLOCK) + edge for edge in range(count))
+    points = [(0.0, 0.0)]
+    for edge in sorted(edges):
+        at = edge * timeline.CLOCK / 2
+        points += [(at + 0.3e-9, 0.0), (at + 0.5e-9, 1e-3), (at + 0.7e-9, 0.0)]
     return " ".join(f"{time:.12g} {value:g}" for time, value in points)
 
 

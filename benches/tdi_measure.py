@@ -6,7 +6,12 @@ from tdi_scene import ROWS, TEST_STEP
 
 FULL_SCALE = 0.6
 GAIN = 100.0 / 400.0
+CS = 100e-15
 CH = 400e-15
+
+# The plate that leaves the output bus keeps its charge to ground and hands it to the next access,
+# so the holding capacitance is the MIM plus that plate capacitance (about 19 fF on the drawn cell).
+CH_MIM = 380.8e-15
 
 
 class MeasureError(Exception):
@@ -142,19 +147,19 @@ def code_from_levels(levels, vdd):
     return code
 
 
-def trim_level(cg, lsb, ch=CH, rows=ROWS, step=TEST_STEP, gain=GAIN):
+def trim_level(cg, lsb, ch=CH_MIM, rows=ROWS, step=TEST_STEP, cs=CS):
     """VCMTEST above vcm for a search that rounds to the loss-neutral code.
 
     The comparator compares the change of the differential output from the last integration of a
     trial to its read with 4 (VCMTEST - vcm). At the loss-neutral code both outputs sit at
-    rows x step x gain x CH / (CH + Cg), with opposite signs, and one LSB of Cb moves the change by
-    rows^2 x step x gain x LSB / CH, so the level sits half of that above the neutral change.
+    rows x step x CS / (CH + Cg), with opposite signs, and one LSB of Cb moves the change by
+    rows^2 x step x CS x LSB / CH^2, so the level sits half of that above the neutral change.
     """
-    cg, lsb, ch = (_finite(value, name) for value, name in ((cg, "Cg"), (lsb, "Cb LSB"), (ch, "CH")))
-    if not (0 <= cg < ch and 0 < lsb < ch):
-        raise MeasureError(f"Cg {cg:.3g} F and LSB {lsb:.3g} F do not fit CH {ch:.3g} F")
-    neutral = 2 * rows * step * gain * ch / (ch + cg)
-    half_step = rows * rows * step * gain * lsb / ch / 2
+    cg, lsb, ch, cs = (_finite(value, name) for value, name in ((cg, "Cg"), (lsb, "Cb LSB"), (ch, "CH"), (cs, "CS")))
+    if not (0 <= cg < ch and 0 < lsb < ch and 0 < cs < ch):
+        raise MeasureError(f"Cg {cg:.3g} F, LSB {lsb:.3g} F and CS {cs:.3g} F do not fit CH {ch:.3g} F")
+    neutral = 2 * rows * step * cs / (ch + cg)
+    half_step = rows * rows * step * cs * lsb / ch / ch / 2
     return (neutral + half_step) / 4
 
 

@@ -8,7 +8,7 @@ load hold_array -silent
 
 # sizes as in xschem/hold_cell.sch: model, total width, length (um). Wide devices are drawn as
 # parallel single-finger devices of at most 2 um, so that every device fits the row.
-set ch 16.28
+set ch 15.88
 set size {
     in_n  {sg13_lv_nmos 1.6 0.4}
     tg_n  {sg13_lv_nmos 3.0 0.4}
@@ -173,8 +173,9 @@ dict lappend span in [dict get $bus_x inn]
 dict lappend span out [dict get $bus_x outp]
 
 # MIM drawn in place, so that its TopMetal1 lead is in the same cell as its contact. Both plates come
-# down to the top and bottom tracks beside the capacitor, never under it.
-set cap_size [expr {$ch + 1.2}]
+# down to the top and bottom tracks beside the capacitor, never under it. The metal5 plate keeps a
+# fixed size, because the bottom-plate tab lands at its outer edge.
+set cap_size 17.48
 proc capacitor {side base} {
     global ch cap_size cap_y channel places track_y
     set x0 [expr {$side < 0 ? -($channel + $cap_size) : $channel}]

@@ -155,11 +155,14 @@ def test_a_deck_that_reports_an_error_fails(tmp_path):
 
 
 def test_trim_level_known_answers():
-    # no plate load: a 1.2 V neutral change plus half of 256 x 37.5 mV x 1.06/400, over 4
-    assert measure.trim_level(0.0, 1.06e-15) == pytest.approx((1.2 + 0.5 * 256 * 0.0375 * 1.06 / 400) / 4, rel=1e-9)
-    assert measure.trim_level(0.0, 1.06e-15) == pytest.approx(0.30318, abs=1e-5)
+    # a 400 fF MIM with no plate load: a 1.2 V neutral change plus half of 256 x 37.5 mV x 1.06/400, over 4
+    assert measure.trim_level(0.0, 1.06e-15, ch=400e-15) == pytest.approx((1.2 + 0.5 * 256 * 0.0375 * 1.06 / 400) / 4, rel=1e-9)
+    assert measure.trim_level(0.0, 1.06e-15, ch=400e-15) == pytest.approx(0.30318, abs=1e-5)
     # 6 fF of plate load lowers the neutral change by 400/406
-    assert measure.trim_level(6e-15, 1.06e-15) == pytest.approx(0.29875, abs=1e-5)
+    assert measure.trim_level(6e-15, 1.06e-15, ch=400e-15) == pytest.approx(0.29875, abs=1e-5)
+    # the drawn 380.8 fF MIM with 19.2 fF of plate holds 400 fF: neutral 1.2 V, the LSB step over 380.8 fF squared
+    half = 0.5 * 256 * 0.15 * 100 * 1.0 / 380.8 / 380.8
+    assert measure.trim_level(19.2e-15, 1e-15) == pytest.approx((1.2 + half) / 4, rel=1e-9)
     # a larger LSB raises the level, a larger Cg lowers it
     assert measure.trim_level(6e-15, 2e-15) > measure.trim_level(6e-15, 1e-15)
     assert measure.trim_level(8e-15, 1e-15) < measure.trim_level(4e-15, 1e-15)

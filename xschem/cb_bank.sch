@@ -294,7 +294,7 @@ N 2360 200 2280 200 {}
 N 2280 200 2280 230 {}
 C {devices/lab_wire.sym} 2360 200 0 0 {name=w111 sig_type=std_logic lab=txa}
 N 2280 290 2280 460 {}
-C {sg13g2_pr/cap_cmim.sym} 2360 250 0 0 {name=Cxa model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2360 250 0 0 {name=Cxa model=cap_cmim w=3.43u l=3.43u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 340 0 0 {name=Mfbxa l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} 2320 340 0 0 {name=l112 sig_type=std_logic lab=fl}
@@ -585,7 +585,7 @@ N 2360 720 2280 720 {}
 N 2280 720 2280 690 {}
 C {devices/lab_wire.sym} 2360 720 0 0 {name=w210 sig_type=std_logic lab=txb}
 N 2280 630 2280 460 {}
-C {sg13g2_pr/cap_cmim.sym} 2360 670 2 0 {name=Cxb model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2360 670 2 0 {name=Cxb model=cap_cmim w=3.43u l=3.43u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 580 2 1 {name=Mfbxb l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} 2320 580 0 0 {name=l211 sig_type=std_logic lab=fl}
@@ -674,6 +674,6 @@ T {TG 0.5/1 at L=0.3} 550 400 0 0 0.15 0.15 {}
 T {TG 1/2 and flush 0.5/0.4} 1750 400 0 0 0.15 0.15 {}
 T {for the 17 fF bit} 1750 414 0 0 0.15 0.15 {}
 T {as bit 5 (34 fF)} 2050 400 0 0 0.15 0.15 {}
-T {Cx 3.9 um square, about 23.5 fF: a drawn hold-cell plate to ground with its switches on (typ), which is what a swap moves} 2220 -50 0 0 0.2 0.2 {}
+T {Cx 3.43 um square, 18.2 fF: the effective plate capacitance of the drawn cell (19 fF at typ), set a little low because Cx follows the MIM corner and the plate does not} 2220 -50 0 0 0.2 0.2 {}
 T {negative feedback, inp to outn} 2220 960 0 0 0.2 0.2 {}
 T {negative feedback, inn to outp} 2220 -30 0 0 0.2 0.2 {}

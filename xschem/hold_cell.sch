@@ -58,8 +58,8 @@ N 670 230 670 0 {}
 N 670 290 670 440 {}
 T {TG N 3/0.4, P 5/0.3: at most 5.2 kOhm over VCM +-320 mV at slow_cold,} 400 140 0 0 0.2 0.2 {}
 T {so the access path stays under 15 kOhm; plate on the shared drain} 400 156 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 410 0 0 {name=CHa model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-T {400 fF} 140 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 410 0 0 {name=CHa model=cap_cmim w=15.88u l=15.88u m=1 spiceprefix=X}
+T {381 fF: with its plate to ground (about 19 fF) it holds 400 fF} 100 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 370 410 0 0 {name=Mclr_a_n l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {devices/lab_pin.sym} 350 410 0 0 {name=l25 sig_type=std_logic lab=clr}
@@ -125,8 +125,8 @@ N 830 230 830 120 {}
 N 830 290 830 440 {}
 T {TG N 3/0.4, P 5/0.3: at most 5.2 kOhm over VCM +-320 mV at slow_cold,} 603.2 140 0 0 0.2 0.2 {}
 T {so the access path stays under 15 kOhm; plate on the shared drain} 632.0 156 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 410 0 0 {name=CHb model=cap_cmim w=16.28u l=16.28u m=1 spiceprefix=X}
-T {400 fF} 1316.8 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 410 0 0 {name=CHb model=cap_cmim w=15.88u l=15.88u m=1 spiceprefix=X}
+T {381 fF: with its plate to ground (about 19 fF) it holds 400 fF} 1276.8 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1130 410 0 1 {name=Mclr_b_n l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {devices/lab_pin.sym} 1150 410 0 1 {name=l44 sig_type=std_logic lab=clr}
