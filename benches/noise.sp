@@ -47,8 +47,8 @@ xarr vdd 0 inp inn outp outn
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd hold_array
-* Cb at code 19 (bits 4, 1 and 0), about the trimmed value, and Cx
-xcb vdd 0 inp inn outp outn vcm cben cben_b cben cben_b 0 vdd 0 vdd cben cben_b 0 vdd 0 vdd
+* Cb at code 16 (bit 4), about the trimmed value, and Cx
+xcb vdd 0 inp inn outp outn vcm 0 vdd 0 vdd 0 vdd 0 vdd cben cben_b 0 vdd 0 vdd
 + cben cben_b fl cb_bank
 
 * The buses float in phi2, so DC feedback from the outputs comes through inductors open in the band.
@@ -133,8 +133,8 @@ let island_b_hi = imag(y_island[2])
 let cs_b_lo = imag(y_cs[0])
 let cs_b_hi = imag(y_cs[2])
 
-* Cb and Cx flushed to vcm in phi1 carry kT C of charge per side (Cb at code 19: 20.2 fF, Cx 6.7 fF)
-let s_flush = 2 * op1.kt * 26.9e-15 / 100e-15^2
+* Cb and Cx flushed to vcm in phi1 carry kT C of charge per side (Cb at code 16: 17.1 fF, Cx 18.2 fF)
+let s_flush = 2 * op1.kt * 35.3e-15 / 100e-15^2
 
 let transfer_uv = sqrt(noise2.s_transfer) * 1e6
 let flush_uv = sqrt(s_flush) * 1e6
