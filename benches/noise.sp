@@ -56,8 +56,10 @@ xcb vdd 0 inp inn outp outn vcm 0 vdd 0 vdd 0 vdd 0 vdd cben cben_b 0 vdd 0 vdd
 * because with a DC path for the common mode the operating point settles with the pair off.
 ednp dcp 0 vol='v(vcm) + 0.5*(v(outp) - v(outn))'
 ednn dcn 0 vol='v(vcm) - 0.5*(v(outp) - v(outn))'
-ldcp dcp inn 1e12
-ldcn dcn inp 1e12
+rdcp dcp dcp_l 1m noisy=0
+rdcn dcn dcn_l 1m noisy=0
+ldcp dcp_l inn 1e12
+ldcn dcn_l inp 1e12
 
 * The SC CMFB has no DC path in phi2: its settled state is imposed through an inductor open in AC.
 ecmfb cmfb_dc 0 vol='v(xota.cmfb_bias) + 0.5*(v(outp)+v(outn)) - v(vcm)'
@@ -106,10 +108,13 @@ alter vcb dc = 0
 alter vcbb dc = $supply
 * pixel at AC ground, bus driven +-1 V about vcm
 alter vpixp acmag = 0
-* 1 ohm rather than a short: with the drawn array the phi1 operating point did not converge while the
-* differential feedback inductors and the drive met through 1 mohm
-alter rdrn resistance = 1
-alter rdrp resistance = 1
+* The differential feedback is opened and the drive goes through 1 kohm: with the drawn array the
+* phi1 operating point did not converge with the drive at 1 ohm. The admittance is taken at the bus
+* nodes, so the drive resistance does not enter it.
+alter rdcp resistance = 1e15
+alter rdcn resistance = 1e15
+alter rdrn resistance = 1k
+alter rdrp resistance = 1k
 alter vdrn acmag = 1
 alter vdrp acmag = 1
 alter vdrp acphase = 180
