@@ -39,7 +39,8 @@ set order {
 }
 
 # floor plan (um): cells stacked in y, the buses in a channel at x = 0. The buses stand wide apart,
-# because the coupling of an input bus to the opposite output bus adds straight to Cptotal.
+# because the coupling of an input bus to the opposite output bus adds straight to Cptotal, and the
+# coupling between the two input buses counts twice in the differential bus node.
 set cells 17
 set pitch 30.4
 set row 8.4
@@ -48,8 +49,10 @@ set channel 6.0
 set device_pitch 1.7
 # a bus terminal drops to its track this far out from the device centre, clear of the gate wire
 set bus_drop 0.6
-set bus_x {outp -3.4 inn -1.0 inp 1.0 outn 3.4}
-set track_y {vss 0.4 in 1.0 seln 1.6 sels 2.2 clr 2.8 seln_b 3.4 sels_b 4.0 clr_b 4.6 vdd 5.2 out 5.9 top 10.2 bottom 10.9}
+set bus_x {outp -4.8 inn -1.8 inp 1.8 outn 4.8}
+# The input track keeps 0.6 um from its neighbours, because at minimum spacing its coupling to vss
+# and seln was a fifth of the bus node.
+set track_y {vss -0.4 in 0.5 seln 1.6 sels 2.2 clr 2.8 seln_b 3.4 sels_b 4.0 clr_b 4.6 vdd 5.2 out 5.9 top 10.2 bottom 10.9}
 set side_bus {-1 {in inn out outp} 1 {in inp out outn}}
 
 proc um {value} { return "${value}um" }
