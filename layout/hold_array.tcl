@@ -77,6 +77,13 @@ proc stack {x y low high} {
     square [dict get $metal $high] $x $y 0.2
 }
 
+# an input-bus drop in metal4, clear of the metal3 gate wires beside it
+proc high_jumper {x y_from y_to} {
+    stack $x $y_from 2 4
+    rect metal4 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] $y_to
+    stack $x $y_to 2 4
+}
+
 proc track {y x1 x2} {
     rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
@@ -221,7 +228,11 @@ proc hold_cell {index} {
             if {$drain in {in out}} {
                 set xb [expr {$xd + $side * $bus_drop}]
                 rect metal2 [expr {$xd + $pin}] [expr {$y - 0.1}] [expr {$xb + $side * 0.2}] [expr {$y + 0.3}]
-                jumper $xb [expr {$y + 0.1}] [expr {$base + [dict get $track_y $drain]}]
+                if {$drain eq "in"} {
+                    high_jumper $xb [expr {$y + 0.1}] [expr {$base + [dict get $track_y $drain]}]
+                } else {
+                    jumper $xb [expr {$y + 0.1}] [expr {$base + [dict get $track_y $drain]}]
+                }
             } else {
                 jumper [expr {$xd + $pin}] $y [expr {$base + [dict get $track_y $drain]}]
             }
