@@ -77,11 +77,11 @@ vcsn csn_source 0 pwl(0n {0.5*vdd} 1000n {0.5*vdd} 1001n {0.5*vdd+0.3} 1115n {0.
 rcsp csp_source csp 500
 rcsn csn_source csn 500
 
-* Cb at 25 LSB in positive feedback, Cx in negative feedback
-xcbp outp inp cap_cmim w=4.2u l=4.2u m=1
-xcbn outn inn cap_cmim w=4.2u l=4.2u m=1
-xcxp outp inn cap_cmim w=1.14u l=1.14u m=1
-xcxn outn inp cap_cmim w=1.14u l=1.14u m=1
+* Cb at 17 LSB in positive feedback, about where the trim lands, and Cx as in the Cb bank
+xcbp outp inp cap_cmim w=3.42u l=3.42u m=1
+xcbn outn inn cap_cmim w=3.42u l=3.42u m=1
+xcxp outp inn cap_cmim w=3.43u l=3.43u m=1
+xcxn outn inp cap_cmim w=3.43u l=3.43u m=1
 
 * input-bus reset to vcm until phi1e falls
 xrpn inp phi1e vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
