@@ -170,21 +170,23 @@ POWER_START = 4
 
 
 def guard_points():
-    """Breakpoints 0.3 and 0.5 ns after every clock edge of a trial's clear slot, and of its last
-    integration and read, where the comparator works, up to the edge that ends the read.
+    """Breakpoints 0.3 and 0.5 ns after every clock edge where the analog side is busy: from the start
+    to the first trial, in each trial's clear slot, its last integration and its read (where the
+    comparator works), and from the end of the search to the first line of the scene.
 
     The sequencer sees each clock edge 0.5 ns late. Landing on it in one short step from a breakpoint
-    keeps ngspice from taking that step back past a point that Icarus has already passed. The clear
-    slot needs them because the outputs come back from the rails there after an over-range trial.
+    keeps ngspice from taking that step back past a point that Icarus has already passed. Runs met
+    such reversals at the reset release, in the read slots, and in the clear slot after an
+    over-range trial, where the outputs come back from the rails.
     """
-    edges = set()
+    per_slot = round(2 * timeline.SLOT / timeline.CLOCK)
+    slots = set(range(timeline.FIRST_TRIAL + 1)) | set(range(timeline.DONE_SLOT, timeline.TDI_START + 1))
     for bit in range(timeline.BITS - 1, -1, -1):
         read = timeline.trial_read_slot(bit)
-        clear = read - timeline.TRIAL_SLOTS + 1
-        for first, count in ((clear, 16), (read - 1, 2 * 16 + 1)):
-            edges.update(round(2 * first * timeline.SLOT / timeline.CLOCK) + edge for edge in range(count))
+        slots |= {read - timeline.TRIAL_SLOTS + 1, read - 1, read, read + 1}
+    edges = sorted({slot * per_slot + edge for slot in slots for edge in range(per_slot)})
     points = [(0.0, 0.0)]
-    for edge in sorted(edges):
+    for edge in edges:
         at = edge * timeline.CLOCK / 2
         points += [(at + 0.3e-9, 0.0), (at + 0.5e-9, 1e-3), (at + 0.7e-9, 0.0)]
     return " ".join(f"{time:.12g} {value:g}" for time, value in points)
