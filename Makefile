@@ -66,6 +66,14 @@ frame: all
 	signoff sim signoff/tdi_column.toml column --corner typ
 	python3 benches/plot_frame.py build/signoff/tdi_column.sim.column/spec/column/typ/column.txt doc/tdi_frame.png
 
+# the trial-memory run at the other locked corners, outside CI for its length; results go to the design notes
+MEMORY_CORNERS := slow_cold slow_hot fast_hot
+.PHONY: memory-corners
+memory-corners: all
+	@for corner in $(MEMORY_CORNERS); do \
+	  signoff sim signoff/tdi_column.toml memory --corner $$corner | grep -E "^row|^memory"; \
+	done
+
 # the short bench of every block once at the crossed corners, outside CI; results go to the design notes
 CROSSED := slow_cold_high fast_hot_low slow_cold_fast_passives fast_hot_slow_passives
 .PHONY: crossed

@@ -31,8 +31,9 @@ also stands in ``signoff/pending``.
        2 LSB below Cptotal.
      - breaks trim_error
      - Cx, a fixed MIM in negative feedback equal to the capacitance that a swap moves with each
-       plate of the drawn array (about 23.5 fF with the output switch's channel charge), flushed
-       in phi1 and connected in phi2.
+       plate of the drawn array (about 19 fF with the output switch's channel charge), flushed
+       in phi1 and connected in phi2. The holding MIM is 380.8 fF, so that with its plate it
+       holds 400 fF and each access adds CS/CH of the pixel signal.
      - ``column`` prints ``cg_off_ff`` (its AC run of the extracted array, switches off) and
        ``cx_ff`` beside ``trim_error_lsb``.
    * - R3
@@ -163,20 +164,22 @@ also stands in ``signoff/pending``.
      - breaks trim_error
      - VCMTEST includes the Cg gain, with Cg taken as Cx, which is sized to the drawn plates. Cx is
        a MIM and the extracted wiring does not follow the cap corner, so the residue moves by
-       about 1.4 LSB at the cap corners (pending as ``cx_residue``).
+       about 1.5 LSB at the cap corners (pending as ``cx_residue``). Cx sits 0.9 fF below the
+       plates at typical, which centres the trim error between the cap corners.
      - ``column`` prints ``cx_ff`` and ``vcmtest_mv`` beside ``trim_error_lsb`` at every corner.
    * - R17
      - Holding the CMFB node at its bias in a clear slot opens the loop and leaves C5 and C6 with
        the error.
      - breaks the common-mode limits and the trial memory
-     - No hold in trials; the phi1 short of the first-stage outputs keeps the loop closed and
-       balanced. Tying the outputs to vcm was tried and pulled vcm itself down (design notes).
-     - ``memory`` at typical (pending for the other corners as ``trial_memory_corners``).
+     - No hold in trials. In phi1 one switch shorts the first-stage outputs and another ties the
+       load gates to them, so the first stage is back at its operating point after every phi1,
+       even after an over-range trial, and the loop stays closed. Tying the outputs to vcm was
+       tried and pulled vcm itself down (design notes).
+     - ``memory`` at typical in CI, and ``make memory-corners`` at the other corners.
    * - R18
      - The noise bench took the island from the bus voltage noise and printed a reset term below
        sqrt(2kT/CS).
      - the noise row could pass a failing design
      - The island comes from an AC run of the bus with the pixel at AC ground; the bench fails
        when the reset term falls below the floor.
-     - ``noise`` at typical (``island_ff``, ``reset_floor_uv``) and its unit tests. On the
-       extracted array the bench's phi1 operating point does not converge yet (pending).
+     - ``noise`` at typical (``island_ff``, ``reset_floor_uv``) and its unit tests.
