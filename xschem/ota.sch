@@ -461,8 +461,8 @@ C {devices/lab_pin.sym} 20 1150 0 1 {name=l128 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l129 sig_type=std_logic lab=mid_n}
 T {phi1 mid short, 4/0.3 and 8/0.3: keeps the output} 0 1280 0 0 0.2 0.2 {}
 T {stage off the output short and the pair drains still} 0 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=Mlgn l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=Mlgn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 1 {name=Mlgp l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 N 420 1170 420 1150 {}
@@ -477,8 +477,9 @@ C {devices/lab_pin.sym} 420 1200 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 1200 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 1150 0 1 {name=l138 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 420 1250 0 1 {name=l139 sig_type=std_logic lab=load_gate}
-T {phi1 load reset, 0.5/0.3 and 1/0.3: the loads run as diodes in phi1,} 400 1280 0 0 0.2 0.2 {}
-T {so the first-stage common mode is back within a slot after saturation} 400 1300 0 0 0.2 0.2 {}
+T {phi1 load reset, 2/0.3 and 1/0.3: the loads run as diodes in phi1,} 400 1280 0 0 0.2 0.2 {}
+T {so the first-stage common mode is back within a slot after saturation.} 400 1300 0 0 0.2 0.2 {}
+T {The wide NMOS cancels most of the PMOS charge at release.} 400 1320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -120 -140 0 1 {name=l130 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 120 -140 0 0 {name=l131 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 0 10 0 1 {name=l132 sig_type=std_logic lab=load_gate}
