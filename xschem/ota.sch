@@ -479,7 +479,25 @@ C {devices/lab_pin.sym} 420 1150 0 1 {name=l138 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 420 1250 0 1 {name=l139 sig_type=std_logic lab=load_gate}
 T {phi1 load reset, 2/0.3 and 1/0.3: the loads run as diodes in phi1,} 400 1280 0 0 0.2 0.2 {}
 T {so the first-stage common mode is back within a slot after saturation.} 400 1300 0 0 0.2 0.2 {}
-T {The wide NMOS cancels most of the PMOS charge at release.} 400 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1200 0 0 {name=Mlgdn l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 1 {name=Mlgdp l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+N 640 1170 640 1150 {}
+N 640 1150 700 1150 {}
+N 700 1150 700 1170 {}
+N 640 1230 640 1250 {}
+N 640 1250 700 1250 {}
+N 700 1250 700 1230 {}
+N 670 1150 670 1250 {}
+C {devices/lab_pin.sym} 600 1200 0 1 {name=l140 sig_type=std_logic lab=phi1_b}
+C {devices/lab_pin.sym} 740 1200 0 0 {name=l141 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 640 1200 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 1200 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 1250 0 0 {name=l144 sig_type=std_logic lab=load_gate}
+T {half-size dummies on the load gates,} 600 1280 0 0 0.2 0.2 {}
+T {clocked in antiphase: they take back} 600 1300 0 0 0.2 0.2 {}
+T {the charge the load reset releases} 600 1320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -120 -140 0 1 {name=l130 sig_type=std_logic lab=mid_p}
 C {devices/lab_pin.sym} 120 -140 0 0 {name=l131 sig_type=std_logic lab=mid_n}
 C {devices/lab_pin.sym} 0 10 0 1 {name=l132 sig_type=std_logic lab=load_gate}
