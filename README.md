@@ -1,6 +1,6 @@
 # TDI accumulator column
 
-A 16-stage charge-compensated analog time-delay-integration (TDI) accumulator column for IHP SG13G2, for high-line-rate push-broom image sensors. One fully differential switched-capacitor integrator sums 16 looks at the same scene line on one of 17 holding capacitors (temporal oversampling 17/16) and reads the sum after the 16th integration. Each integration adds CS/CH = 100/400 fF of the pixel's differential signal, so 16 looks of 150 mV give 600 mV.
+A 16-stage charge-compensated analog time-delay-integration (TDI) accumulator column for IHP SG13G2, for high-line-rate push-broom image sensors. One fully differential switched-capacitor integrator sums 16 looks at the same scene line on one of 17 holding capacitors (temporal oversampling 17/16) and reads the sum after the 16th integration. Each integration adds CS/CH = 100/400 fF of the pixel's differential signal, so 16 looks of 150 mV give 600 mV. The holding capacitance CH is a 380.8 fF MIM plus the capacitance of its plate to ground (about 19 fF on the drawn array), because the plate that leaves the output bus hands its charge to the next access.
 
 Two measures cancel the charge that the long capacitor buses take. Every access swaps the top and bottom plates of the holding capacitor, so the bus coupling of one access is undone by the next. A positive-feedback capacitor Cb, trimmed in test mode by a successive-approximation search in the sequencer, cancels the bus capacitance Cptotal during the hold phase. The technique follows "A 128-stage analog-domain TDI accumulator with charge compensation for CMOS image sensors" (Sensors, vol. 22, article 7050, 2022), sections 2, 3.1 and 3.2. This column differs from it in its 1.2 V swing, MIM density, a slot four times shorter (250 ns against 1 us) and a Cb range fitted to the bus capacitance of this array.
 
@@ -45,7 +45,7 @@ The column runs one ngspice thread. In that CI run a whole column run (trim and 
 
 ## Hold array
 
-The 17 hold cells are drawn by one Magic script, `layout/hold_array.tcl`, with the kit's device generators for the transistors and the MIM layers painted in place. Each cell is 30.4 um tall and 71 um wide, and the array with its dummies covers 0.041 mm2. Its two 400 fF capacitors sit side by side about a central channel that carries the four buses on Metal4 in the mirror order outp, inn, inp, outn, 2.4 um apart. The switches of each capacitor form a row below it. A bus terminal drops from the row to its track below, while the plates rise to theirs above, so no bus wire runs beside a plate wire. Nothing is wired under the MIM bottom plates, and a row of dummy capacitors, both plates on vss, closes each end.
+The 17 hold cells are drawn by one Magic script, `layout/hold_array.tcl`, with the kit's device generators for the transistors and the MIM layers painted in place. Each cell is 30.4 um tall and 71 um wide, and the array with its dummies covers 0.041 mm2. Its two holding capacitors sit side by side about a central channel that carries the four buses on Metal4 in the mirror order outp, inn, inp, outn. The input buses stand 3.6 um apart and each output bus 3.0 um outside its neighbour, and the input-switch drains drop to their track in Metal4, away from the Metal3 gate wires, which keeps the bus node small. The switches of each capacitor form a row below it. A bus terminal drops from the row to its track below, while the plates rise to theirs above, so no bus wire runs beside a plate wire. Nothing is wired under the MIM bottom plates, and a row of dummy capacitors, both plates on vss, closes each end.
 
 ![the drawn hold array, turned on its side](doc/hold_array.png)
 
@@ -67,11 +67,11 @@ The scene must move one row pitch in 17/16 of a line time (about 4.5 us), becaus
 
 In test mode (test high) the sequencer runs one idle line and then seven trials on capacitor 0, most significant bit first. A trial clears the capacitor, integrates the 150 mV test step 16 times and reads it. The comparator stores the differential output of the last integration (which carries the sum with the opposite sign) on capacitors and compares the change to the read with 4 (VCMTEST - vcm), so the output common mode never reaches the decision and the OTA offset reaches it only as about 0.25 Vos. It decides twice, with its inputs swapped between the strobes, and the bit is cleared only when both say "above". The search runs in a working register, and the Cb code loads when `done` rises.
 
-VCMTEST is set against the `vcm` sense pin so that the threshold sits half an output step above the change at the loss-neutral code, where the read is 600 mV x CH/(CH + Cg) and Cg is the capacitance that a swap moves with each plate:
+VCMTEST is set against the `vcm` sense pin so that the threshold sits half an output step above the change at the loss-neutral code, where the read is 16 x 150 mV x CS/(C_MIM + Cg), C_MIM is the drawn holding MIM and Cg the capacitance that a swap moves with each plate:
 
-    VCMTEST - vcm = (1200 mV x CH/(CH + Cg) + 0.5 x 256 x 37.5 mV x LSB/CH) / 4
+    VCMTEST - vcm = (2 x 16 x 150 mV x CS/(C_MIM + Cg) + 0.5 x 256 x 150 mV x CS x LSB/C_MIM^2) / 4
 
-The bench takes Cg as the value of Cx, which is sized to the plates' effective capacitance; with Cx = 23.4 fF and an LSB of 1.066 fF (the column bench's AC run of the extracted array at typical) that is 286.6 mV. A code can also be loaded directly through `code_in` and `load`. With `load` held high in test mode, every trial runs at `code_in` instead of the search's trial code, which characterises the trim (the memory bench uses it).
+The bench takes Cg as the value of Cx, which is sized to the plates' effective capacitance; with Cx = 18.2 fF and an LSB of 1.066 fF (the column bench's AC run of the extracted array at typical) that is 304.3 mV. A code can also be loaded directly through `code_in` and `load`. With `load` held high in test mode, every trial runs at `code_in` instead of the search's trial code, which characterises the trim (the memory bench uses it).
 
 ## Pins
 
@@ -83,7 +83,7 @@ The bench takes Cg as the value of Cx, which is sized to the plates' effective c
 | clk | in | 32 MHz, eight cycles a slot, logic level; it reaches only the sequencer |
 | phi1, phi1e, phi2 | in | non-overlapping phases |
 | rst_n, test, load, code_in[6:0] | in | reset, test mode, direct code load |
-| vcmtest | in | comparison level for the trim, about 299 mV above vcm (see above) |
+| vcmtest | in | comparison level for the trim, about 304 mV above vcm (see above) |
 | outp, outn | out | integrator outputs |
 | vcm | out | VDD/2, sense only |
 | code[6:0], done | out | Cb code, end of search |

@@ -25,8 +25,9 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Noise, three attempts (open).** With the smaller CH and Cx the noise bench printed 763.2 uV at typical (transfer 511, flush 171, reset 540 uV, island 352 fF). AC runs with parts removed split the island per side into CS 100 fF, the OTA pair 35 fF, the Cb and Cx switches 3 fF, the sampler's reset switches 2 fF and the array 212 fF, of which 169 fF was wiring (per input bus 40 fF to vss, 35 fF to seln, 18 fF to the other input bus, 17 fF to outp, 15 fF to sels) and 42 fF the 34 input switches. The .noise contributions split the transfer term into 411 uV from the accessed cell's switches (input NMOS 325 uV), 294 uV from the OTA, 63 uV from the sampler and 58 uV from the Cb bank. The switch part is close to kT over CH in series with the bus node, whatever the switch width, and 82 % of the transfer noise lies above 30 MHz. Three attempts were run at typical in a separate branch: the input buses 3.6 um apart with the input track 0.6 um from its neighbours (725.2 uV, island 306 fF), then input-bus switches of 0.8/0.4 um (693.6 uV, 283 fF), then the input-switch drains dropped to their track in Metal4, away from the Metal3 gate wires (674.2 uV, 264 fF, settling 83.3 ns at slow_cold). The two layout changes are in the product, where the bench now prints 707.7 uV (transfer 482, reset 489 uV, island 288 fF). The narrower switch is not, because it doubles the access resistance at slow_cold and no column run has tried it. An estimate from these figures, not a run: an island of CS and the OTA pair alone (about 140 fF) still gives 341 uV of reset, the phi2 switches about 318 uV and the flush 171 uV, about 497 uV before any OTA noise, so with CS = 100 fF the row cannot be met by shrinking parasitics.
 - **Column slower with the drawn array.** The memory run at typical took 24.4 minutes with the extracted array and the larger switches, against 15 minutes before. The column bench now limits its step to 20 ns instead of 5 ns between phase edges, which saved 14 % in an earlier 6 us test; the step size is still set by the local error between the edges.
 - **Effective plate capacitance.** The AC run of the extracted array gives 15.7 fF from each plate to the rest with its switches off. A plate whose output switch opens also keeps part of that switch's channel charge, which grows with the plate voltage, so the capacitance that a swap moves is about 8 fF larger (17.1 fF against 9.2 fF for the schematic cell). Cx is sized to the effective value of the drawn plate, about 23.5 fF, and the trim level is taken from Cx instead of the switches-off figure. Cx is a MIM and follows the cap corner while the extracted wiring does not, so the residue moves by about 1.4 LSB at the cap corners.
-- **Trim 4 LSB high and reads 5 % low.** In the CI run of commit 6cd2065 the trim landed at codes 21, 22, 21 and 22 against Cptotal of 16.8, 15.4, 15.4 and 18.5 LSB, and the moving scene read 4.6 to 6.4 % below its ideal sums. The search aims at Cb = Cptotal + Cx - Cg, where Cg is the capacitance that a swap really moves with each plate, so those codes put Cg at 17.8 to 19.4 fF against the 23.4 fF of Cx. Once Cb cancels the loss, each access adds CS/(CH + Cg) of the pixel signal, so a 400 fF MIM gives 4.8 % less than 100/400. The holding MIM is now 380.8 fF, which with its plate holds 400 fF, and Cx is 18.2 fF. Cx follows the MIM corner and Cg does not, so Cx sits about 0.9 fF below Cg at typical, which centres the trim error between the wcs and bcs cap corners (about +1.5 and -1.5 LSB expected). The trim level now takes CS over the drawn MIM.
+- **Trim 4 LSB high and reads 5 % low.** In the CI run of commit 6cd2065 the trim landed at codes 21, 22, 21 and 22 against Cptotal of 16.8, 15.4, 15.4 and 18.5 LSB, and the moving scene read 4.6 to 6.4 % below its ideal sums. The search aims at Cb = Cptotal + Cx - Cg, where Cg is the capacitance that a swap really moves with each plate, so those codes put Cg at 17.8 to 19.4 fF against the 23.4 fF of Cx. Once Cb cancels the loss, each access adds CS/(CH + Cg) of the pixel signal, so a 400 fF MIM gives 4.8 % less than 100/400. The holding MIM is now 380.8 fF, which with its plate holds 400 fF, and Cx is 18.2 fF. Cx follows the MIM corner and Cg does not, so Cx sits about 0.9 fF below Cg at typical, which centres the trim error between the wcs and bcs cap corners (about +1.5 and -1.5 LSB expected). The trim level now takes CS over the drawn MIM. A column run at typical with these sizes (before the bus and OTA changes below) trimmed to code 17 against 16.8 LSB (0.20 LSB), with N_eff 16.43 and a TDI error of 0.85 %, in 64.5 minutes on one core.
 - **Trial memory after an over-range trial.** A memory run at typical (codes 17, 16, 127, 16, with the smaller CH and Cx) read 565.0 mV after the over-range trial against 605.1 mV after a normal one, 2.6 LSB. The waveforms showed why. While the outputs sat at the rails, the first stage ran with all its tail current on one side, and its common mode, which M9 and M10 (about 2 MOhm each) feed back to the load gates, drifted over the whole trial. At the ends of phi1 the shorted outputs fell to 215 to 224 mV below vcm. In the clear slot that followed, phi2 ended with 248 mV of differential output and the input buses 268 mV apart, and the next three integrations gave -3.5, -34.1 and 70.9 mV instead of 36.8, -73.8 and 111.2 mV. The input buses sat up to 106 mV below vcm, which was also the input_cm miss of the CI run. A transmission gate now ties the load gates to the shorted mid nodes in phi1, so the loads run as diodes there and the first stage is back at its operating point within every phi1. The same run then read 606.15 mV after both trials (0.0008 LSB), with the worst input-bus common mode at 21 mV and the output common mode at the reads 3.8 mV.
+- **Charge of the load reset.** The load reset's PMOS releases more channel charge onto the load gates than its NMOS, which lifts the output common mode in phi2. Memory runs at fast_hot with the gate at NMOS 0.5/0.3 and PMOS 1/0.3 gave 12.4 mV at the trial reads (8.1 mV at slow_cold), 0.5/0.3 for both 8.0 mV, NMOS 1/0.3 with PMOS 1/0.3 9.9 mV, and NMOS 2/0.3 with PMOS 1/0.3 5.1 mV, which is kept. Every variant read 0.34 to 0.36 LSB low after the over-range trial at fast_hot. The plates of an idle cell, which a clear only shorts together, sat near 0.5 V in the normal trials and were pulled to 0.1 to 0.3 V by leakage while the over-range trial held the outputs at the rails. In the next trial their off input switches drew charge from the floating input buses in every phi2. Clearing each plate to VCM would remove this, at the cost of a VCM line through the array.
 - **Time reversal at the reset release.** The first memory run with the load reset stopped on an Icarus time reversal at 0.563 us, the first clock edge after rst_n rises. The guard breakpoints now cover every clock edge from the start to the first trial, each trial's clear slot, its last integration and read, and the slots around the start of the scene. The memory run at typical took 14.4 minutes with them, against 15.0 without.
 
 ## Headroom at slow_cold
