@@ -17,31 +17,33 @@ Two measures cancel the charge that the long capacitor buses take. Every access 
 
 ## Results
 
-Figures from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone of commit 6cd2065 on 2026-12-20, which ended SIGNOFF FAIL after 113 minutes on 8 cores: tdi_typ and trial_memory failed without a row in `signoff/pending`, and output_cm stood there although it was met. The commits after it list those three correctly, cut the column's scene from 20 to 18 lines (the reads that N_eff and the TDI error use are unchanged, so are their figures) and let the noise bench converge on the drawn array. The column and its benches run on the extracted hold array (`extracted`); the OTA, bias, sampler, Cb bank, comparator and drivers are schematics. Every miss stands in `signoff/pending` with its reason.
+Figures from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone of commit b53c18f on 2026-12-20, which ended SIGNOFF OPEN (every miss listed) after 80 minutes on 8 cores; `hold_array` ended SIGNOFF PASS. The column and its benches run on the extracted hold array (`extracted`). The OTA, bias, sampler, Cb bank, comparator and drivers are schematics, so the loop and noise figures are `schematic` with the extracted array where the bench uses it. Every miss stands in `signoff/pending` with its reason.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Effective stages after trim, column (stages) | >= 15.2 | 16.17 | 16.06 | 15.93 | 16.39 |
-| Trim code against Cptotal, column (LSB) | <= 2 | 4.21 (missed) | 6.63 (missed) | 5.65 (missed) | 3.50 (missed) |
-| Largest TDI read error of a moving scene (% FS) | <= 5 | 5.41 (missed) | 5.51 (missed) | 6.42 (missed) | 4.55 |
-| OTA DC gain, transfer configuration (dB) | >= 66 | 73.1 | 75.0 | 70.2 | 71.1 |
-| OTA gain at +-300 mV differential output (dB, own row) | >= 66 | 72.5 | 73.7 | 69.8 | 69.8 |
-| Differential loop phase margin (deg) | >= 55 | 89.0 | 89.7 | 87.9 | 87.6 |
-| CMFB loop phase margin (deg) | >= 55 | 132.6 | 125.9 | 126.0 | 128.3 |
-| Settling of a 600 mV step to 0.1 %, OTA with the extracted array (ns) | <= 100 | 76.0 | 93.5 | 90.0 | 63.5 |
-| Output common mode at the in-range trial reads (mV, own row) | <= 7 | 1.7 | 3.2 | 4.6 | 6.1 |
-| Input-bus common mode at phi2 ends (mV, own row) | <= 30 | 111.6 (missed) | 84.6 (missed) | 125.6 (missed) | 138.5 (missed) |
-| Column power, two lines of TDI (mW) | <= 0.6 | 0.397 | | | |
-| Input-referred noise per integration, from .noise (uV) | <= 500 | no value in CI; 749 in a scratch run (missed) | | | |
-| Trim code against Cptotal, 8 mismatch samples at typ (LSB) | <= 2 | 4.0 to 4.3 (missed) | | | |
-| Trial memory, read after an over-range trial (LSB, own row) | <= 0.25 | no value (missed) | | | |
+| Effective stages after trim, column, extracted (stages) | >= 15.2 | 16.23 | 16.10 | 16.31 | 16.41 |
+| Trim code against Cptotal, column, extracted (LSB) | <= 2 | 0.40 | 1.99 | 2.01 (missed) | 1.07 |
+| Largest TDI read error of a moving scene, extracted (% FS) | <= 5 | 0.60 | 1.43 | 0.61 | 0.35 |
+| OTA DC gain, transfer configuration, schematic (dB) | >= 66 | 73.1 | 75.0 | 70.2 | 71.1 |
+| OTA gain at +-300 mV differential output, schematic (dB, own row) | >= 66 | 72.5 | 73.7 | 69.8 | 69.8 |
+| Differential loop phase margin, schematic (deg) | >= 55 | 89.0 | 89.7 | 87.9 | 87.6 |
+| CMFB loop phase margin, schematic (deg) | >= 55 | 132.5 | 125.7 | 125.9 | 128.2 |
+| Settling of a 600 mV step to 0.1 %, schematic OTA with the extracted array (ns) | <= 100 | 67.5 | 80.7 | 77.7 | 55.9 |
+| Output common mode at the in-range trial reads, extracted (mV, own row) | <= 7 | 0.9 | 6.3 | 1.1 | 6.0 |
+| Input-bus common mode at phi2 ends, extracted (mV, own row) | <= 30 | 21.4 | 25.1 | 27.8 | 28.8 |
+| Column power, two lines of TDI, extracted (mW) | <= 0.6 | 0.396 | | | |
+| Input-referred noise per integration, from .noise, extracted array (uV) | <= 500 | 707.7 (missed) | | | |
+| Trim code against Cptotal, 8 mismatch samples at typ, extracted (LSB) | <= 2 | 0.33 to 0.71 (8 samples) | | | |
+| Trial memory, read after an over-range trial, extracted (LSB, own row) | <= 0.25 | 0.0002 | | | |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
 
-The trim codes were 21, 22, 21 and 22 against Cptotal of 16.8, 15.4, 15.4 and 18.5 LSB (typ, slow_cold, slow_hot, fast_hot). Cx came out at 23.4 fF, about 4 LSB more than the plates' effective capacitance, so the search aims 4 LSB high, and all 8 mismatch samples land at code 21. The over-trim keeps N_eff above 16, while the reads stay 4.5 to 6.4 % below their ideal sums because the net feedback capacitance CH + Cx costs that much gain. The noise bench printed no value in CI, since its phi1 operating point did not converge on the drawn array. The memory run stopped on an Icarus time reversal in a clear slot.
+The trim landed at codes 16, 17, 17 and 17 against Cptotal of 16.4, 15.0, 15.0 and 18.1 LSB (typ, slow_cold, slow_hot, fast_hot), and the eight mismatch samples at codes 16 and 17. Cx and the Cb LSB are both MIMs, while the plates' capacitance to ground is wiring, junctions and channel charge, so the trim error moves by about 3.5 LSB between the cap corners and slow_hot ends 0.01 LSB outside the limit. Once Cb cancels the loss, each access adds CS/(CH + Cg) of the signal, and the 380.8 fF MIM with its plate makes that 100/400, so the reads stay within 1.5 % of their ideal sums. The noise is 707.7 uV at typical with an island of 288 fF. The design notes trace it to the bus node and the switches' kT/C, and with CS = 100 fF it cannot be met by shrinking parasitics.
 
-From the AC run of the extracted array at typical, Cptotal is 17.9 fF (16.8 LSB of 1.066 fF), each plate has 15.7 fF to the rest with its switches off, and Cx is 23.4 fF. The trim's VCMTEST is then 286.6 mV above vcm.
+From the AC run of the extracted array at typical, Cptotal is 17.5 fF (16.4 LSB of 1.066 fF), each plate has 15.8 fF to the rest with its switches off, and Cx is 18.2 fF. The trim's VCMTEST is then 304.3 mV above vcm.
 
-The column runs one ngspice thread. In that CI run a whole column run (trim and 20-line scene, 490 slots) took 93 to 108 minutes, a trim sample 33 to 36 minutes and the power run 11 minutes.
+The column runs one ngspice thread. In that CI run a whole column run (trim and 18-line scene, 490 slots) took 66 to 74 minutes, a trim sample 27 to 29 minutes, the memory run 15 minutes and the power run 8 minutes. The commits after b53c18f change only this README, the design notes, the pending list and the layout pictures.
+
+Outside CI, the memory bench ran on commit dd7234a, whose circuit is that of b53c18f, at slow_cold (0.007 LSB, output common mode 6.0 mV) and fast_hot (0.39 LSB, missed, and 6.1 mV). At fast_hot the idle plates, which a clear only shorts together, leak toward the rails during the over-range trial and then leak from the input buses in the next one. slow_hot has not been run.
 
 ## Hold array
 
@@ -51,7 +53,7 @@ The 17 hold cells are drawn by one Magic script, `layout/hold_array.tcl`, with t
 
 ![two hold cells](doc/hold_cell_layout.png)
 
-`signoff/hold_array.toml` checks the array alone: DRC with the kit's KLayout deck, LVS against `spice/hold_array.spice` and the hold cell, and the array's Cptotal from the extracted netlist (17.9 fF at typical in the run of `signoff run signoff/hold_array.toml` on commit 6cd2065). A planted slip in the script, the nMOS of a swapped-access output switch drawn onto the wrong plate, must fail LVS. The column configuration takes the extracted array in every run.
+`signoff/hold_array.toml` checks the array alone: DRC with the kit's KLayout deck, LVS against `spice/hold_array.spice` and the hold cell, and the array's Cptotal from the extracted netlist (17.5 fF at typical in the CI run of commit b53c18f). A planted slip in the script, the nMOS of a swapped-access output switch drawn onto the wrong plate, must fail LVS. The column configuration takes the extracted array in every run.
 
 ## Operation
 
@@ -108,9 +110,10 @@ The column at typical, and a plot of its TDI frame (`doc/tdi_frame.png`, needs m
 
     make frame
 
-Pictures of the drawn array (`doc/hold_array.png`, `doc/hold_cell_layout.png`, needs KLayout), and the short bench of every block at the crossed corners, outside CI:
+Pictures of the drawn array (`doc/hold_array.png`, `doc/hold_cell_layout.png`, needs KLayout), the trial-memory bench at the three other corners, and the short bench of every block at the crossed corners, outside CI:
 
     make pictures
+    make memory-corners
     make crossed
 
 The test command, which CI runs:
