@@ -21,6 +21,8 @@ Each note is a failure met while building the column, with its cause and the fix
 
 - **Settle bench on the drawn array.** The settle bench started cell 3 with initial conditions on its plates and on the MIM model's inner node, which sits behind a 55 mOhm series resistor. The extracted array has no such inner node, so ngspice stopped on the `.ic` line. The bench now charges cell 3 the way the sampler does, with two integrations from bench-driven sampling capacitors, and reads it in the test slot. At typical it gave 76.1 ns on the extracted array.
 - **Noise bench without a phi1 operating point.** With the extracted array the noise bench's phi1 operating point did not converge, so the CI run of commit 6cd2065 printed no value. The island drive met the differential feedback inductors through 1 mOhm. With 1 Ohm the operating point converges, and a scratch run of that deck at typical gave 749 uV (reset 539, transfer 499, flush 149 uV) with an island of 350 fF.
+- **Noise bench without a phi1 operating point, again.** With the smaller CH and Cx the same operating point failed at 1 Ohm. The phi1 run now opens the differential feedback inductors through a resistor set to 1e15 Ohm and drives the buses through 1 kOhm, which converges. The admittance is read at the bus nodes, so the drive resistance does not enter the island (352 fF, as before).
+- **Settle bench far from the trimmed loop.** The settle bench still had Cb at 25 LSB and a 2.1 fF Cx, about 23 fF more positive feedback than the column at its trimmed code, and it gave 98.1 ns at slow_cold once Cx grew. It now has Cb at 17 LSB and the 18.2 fF Cx of the Cb bank, and gave 83.8 ns there.
 - **Noise far over budget on the drawn array (open).** The extracted input buses bring the island from 220 fF (schematic array) to 350 fF, and the transfer term from 434 to 499 uV. A noiseless OTA macromodel in the schematic bench still left 338 uV of transfer, which comes from the switches that open together with the holding capacitor.
 - **Noise, three attempts (open).** With the smaller CH and Cx the noise bench printed 763.2 uV at typical (transfer 511, flush 171, reset 540 uV, island 352 fF). AC runs with parts removed split the island per side into CS 100 fF, the OTA pair 35 fF, the Cb and Cx switches 3 fF, the sampler's reset switches 2 fF and the array 212 fF, of which 169 fF was wiring (per input bus 40 fF to vss, 35 fF to seln, 18 fF to the other input bus, 17 fF to outp, 15 fF to sels) and 42 fF the 34 input switches. The .noise contributions split the transfer term into 411 uV from the accessed cell's switches (input NMOS 325 uV), 294 uV from the OTA, 63 uV from the sampler and 58 uV from the Cb bank. The switch part is close to kT over CH in series with the bus node, whatever the switch width, and 82 % of the transfer noise lies above 30 MHz. Three attempts were run at typical in a separate branch: the input buses 3.6 um apart with the input track 0.6 um from its neighbours (725.2 uV, island 306 fF), then input-bus switches of 0.8/0.4 um (693.6 uV, 283 fF), then the input-switch drains dropped to their track in Metal4, away from the Metal3 gate wires (674.2 uV, 264 fF, settling 83.3 ns at slow_cold). The two layout changes are in the product, where the bench now prints 707.7 uV (transfer 482, reset 489 uV, island 288 fF). The narrower switch is not, because it doubles the access resistance at slow_cold and no column run has tried it. An estimate from these figures, not a run: an island of CS and the OTA pair alone (about 140 fF) still gives 341 uV of reset, the phi2 switches about 318 uV and the flush 171 uV, about 497 uV before any OTA noise, so with CS = 100 fF the row cannot be met by shrinking parasitics.
 - **Column slower with the drawn array.** The memory run at typical took 24.4 minutes with the extracted array and the larger switches, against 15 minutes before. The column bench now limits its step to 20 ns instead of 5 ns between phase edges, which saved 14 % in an earlier 6 us test; the step size is still set by the local error between the edges.
@@ -75,6 +77,7 @@ The settling runs used a stand-in hold cell with the new switch sizes before the
 
 ## Hold array layout
 
+- **Metal5 notch after the MIM shrank.** With the MIM at 15.88 um the metal5 plate, sized from it, ended beside the bottom-plate tab at its outer edge, which left 38 M5.b errors and cut the tab off the plate, so LVS found the bottom plates unconnected. The metal5 plate now keeps the 17.48 um of the 400 fF drawing.
 - **Input bus next to the output bus.** The first drawing put the four buses 1.2 um apart and the local input and output tracks of each cell side by side. Cptotal came out at 92.8 fF (87 LSB). The buses now sit 2.4 um apart in the mirror order, the input-bus switches sit next to the channel so that the input track is short, and the output track runs below the device row, away from the input track. Cptotal is now 17.9 fF.
 - **Plate wiring beside the output bus.** With every terminal reaching its track above the device row, the metal3 wires of a switch's drain (output bus) and source (plate) ran side by side and crossed each other's tracks. Each plate then had 9 to 16 fF of wiring to the rest, 9 fF of it to outp. Bus terminals now drop to tracks below the row and plate terminals rise to tracks above it, which brings the plate wiring to 9.2 fF (bottom plate) and 6.7 fF (top plate).
 - **Generated devices off centre.** With only one gate contact the kit's generator places the device off the centre of its bounding box, so jumpers placed from the box missed their pins and shorted every control line to vdd. The script now reads each pin from the labels that the generator writes.
