@@ -39,6 +39,11 @@ build/rtl/tdi_ctrl.vvp: rtl/tdi_ctrl.sv rtl/tdi_ctrl_cosim.sv
 clean:
 	rm -rf build
 
+# the stock ORFS flow of the sequencer, with its violations and corner slack
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 # the project's test command, as CI runs it
 .PHONY: test unit signoff
 test: all unit signoff

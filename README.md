@@ -100,6 +100,7 @@ The bench takes Cg as the value of Cx, which is sized to the plates' effective c
 | layout/ | the Magic script that draws the hold array, and the script of its pictures |
 | spice/tdi_column.spice | column top, with the sequencer through d_cosim |
 | rtl/tdi_ctrl.sv | sequencer and trim search |
+| flow/ | the stock ORFS flow of the sequencer on ihp-sg13g2 (configuration, SDC, run script, slack and violation readers) |
 | benches/ | column, trim, memory and power (column.py), loop, settle, noise, comparator and array decks, measurement code, crossed corners |
 | signoff/ | sign-off configurations of the column and of the drawn array, locked limits, open items |
 | doc/ | design review and design notes |

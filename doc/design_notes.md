@@ -107,6 +107,10 @@ The settling runs used a stand-in hold cell with the new switch sizes before the
 - **Offset.** The sampling nodes are reset from the preamplifier outputs while track is high, so the preamplifier stores its own offset. Over the 8 mismatch samples at typ the two strobes trip with a sigma of 2.95 and 2.33 mV, and the read threshold (both above) at 1.19 mV mean and 2.26 mV sigma.
 - **Leakage at fast_hot.** Between the flip and the read one preamplifier output falls near vss and the off reset switch leaked 0.49 nA from a sampling node. Reset switches of 0.3/0.13 bring the threshold error there to 0.75 mV.
 
+## Sequencer flow
+
+- **phi2 left unclocked.** The first SDC bounded phi2 only by a 5 ns set_max_delay to its sampling register, and check_setup in the slack session then reported an input without set_input_delay and an unconstrained endpoint (phi2_q), which the slack script counts as a failure. A zero input delay on clk now gives the port a clock, and the max delay still governs the path, which has 4.7 ns of slack at the slow corner.
+
 ## Earlier blocks
 
 - **Hold-cell switches at slow_cold.** At ss, -20 C and 1.08 V the minimum-length switches had a dead zone near 0.5 V, the access path reached 107 to 169 kOhm, phi2 rang and one phi1 left 4.4 % of a capacitor uncleared. Switches of L = 0.3 to 0.4 um (headroom section) bring the worst path to 14.8 kOhm and the clear to 0.03 %.
