@@ -60,11 +60,25 @@ pictures: layout
 	cd build/layout && $(MAGIC) ../../layout/write_gds.tcl < /dev/null > gds.log 2>&1
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/hold_array.gds -rd out=doc
 
+# matplotlib for the plots; CI does not need it
+.PHONY: plot-tools
+plot-tools:
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+
 # the column at typical, and a picture of its TDI frame
 .PHONY: frame
-frame: all
+frame: all plot-tools
 	signoff sim signoff/tdi_column.toml column --corner typ
-	python3 benches/plot_frame.py build/signoff/tdi_column.sim.column/spec/column/typ/column.txt doc/tdi_frame.png
+	python3 benches/plot_frame.py build/signoff/tdi_column.sim.column doc/tdi_frame.png
+
+# the datasheet's plots from the folder of a whole sign-off run
+RUN ?= build/signoff/tdi_column
+.PHONY: datasheet-plots
+datasheet-plots: plot-tools
+	python3 benches/plot_frame.py $(RUN) doc/tdi_frame.png
+	python3 benches/plot_corners.py $(RUN) doc/corners.png
+	python3 benches/plot_trim.py $(RUN) doc/trim_typ.png --corner typ
+	python3 benches/plot_trim.py $(RUN) doc/trim_slow_hot.png --corner slow_hot
 
 # the trial-memory run at the other locked corners, outside CI for its length; results go to the design notes
 MEMORY_CORNERS := slow_cold slow_hot fast_hot

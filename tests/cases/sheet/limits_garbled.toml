@@ -1,0 +1,5 @@
+[[corner]]
+name = "typ"
+vdd = 1.2
+[[spec]
+name = "neff"

@@ -100,15 +100,19 @@ The bench takes Cg as the value of Cx, which is sized to the plates' effective c
 | layout/ | the Magic script that draws the hold array, and the script of its pictures |
 | spice/tdi_column.spice | column top, with the sequencer through d_cosim |
 | rtl/tdi_ctrl.sv | sequencer and trim search |
-| benches/ | column, trim, memory and power (column.py), loop, settle, noise, comparator and array decks, measurement code, crossed corners |
+| benches/ | column, trim, memory and power (column.py), loop, settle, noise, comparator and array decks, measurement code, crossed corners, the datasheet's plots |
 | signoff/ | sign-off configurations of the column and of the drawn array, locked limits, open items |
-| doc/ | design review and design notes |
+| doc/ | datasheet with its plots, design review and design notes |
 
 ## Commands
 
-The column at typical, and a plot of its TDI frame (`doc/tdi_frame.png`, needs matplotlib):
+The column at typical, and a plot of its TDI frame (`doc/tdi_frame.png`, matplotlib is installed when missing):
 
     make frame
+
+The plots of `doc/datasheet.md` from the folder of a whole sign-off run:
+
+    make datasheet-plots RUN=build/signoff/tdi_column
 
 Pictures of the drawn array (`doc/hold_array.png`, `doc/hold_cell_layout.png`, needs KLayout), the trial-memory bench at the three other corners, and the short bench of every block at the crossed corners, outside CI:
 
