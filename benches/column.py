@@ -5,6 +5,7 @@ Usage: column.py [column|trim|memory|power]. Runs under signoff's command bench,
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, and prints figures as `name = number`.
 """
 
+import importlib.util
 import os
 import re
 import shutil
@@ -88,6 +89,7 @@ vya {plate(env, 8, "ya")} 0 {vcm}
 {bank("b", vcm, cb_off, "0 vdd", ["outn"])}{bank("f", vcm, cb_on, "0 vdd", ["outn"])}\
 {bank("x", vcm, cb_off, "vdd 0", ["outp"])}{bank("y", vcm, cb_off, "0 vdd", ["outp"])}\
 .control
+set num_threads=1
 alter voutp acmag = 1
 ac lin 1 1meg 1meg
 let i_inn_outp = imag(i(vinn))
@@ -126,8 +128,13 @@ def bus_figures(env, vdd, folder):
     deck = folder / "bus_ac.sp"
     deck.write_text(ac_deck(env, vdd))
     run_ngspice(deck, folder / "bus_ac.log")
+    return bus_values(folder / "bus_ac.log")
+
+
+def bus_values(log):
+    """Figures of the AC run from its log; xa is the bottom plate of the MIM and ya the top."""
     values = {}
-    for line in (folder / "bus_ac.log").read_text().split("\n"):
+    for line in Path(log).read_text().split("\n"):
         if line.startswith("i_") and "=" in line:
             name, value = line.split("=", 1)
             values[name.strip()] = float(value)
@@ -145,6 +152,7 @@ def bus_figures(env, vdd, folder):
     cg_off = (farads["i_plate_x"] + farads["i_plate_y"]) / 2
     cx = farads["i_cx_on"] - farads["i_cx_off"]
     return {"cb_lsb_ff": lsb * 1e15, "cptotal_ff": cp * 1e15, "cptotal_lsb": cp / lsb, "cg_off_ff": cg_off * 1e15,
+            "cg_top_ff": farads["i_plate_y"] * 1e15, "cg_bottom_ff": farads["i_plate_x"] * 1e15,
             "cx_ff": cx * 1e15, "neutral_code": cp / lsb, "vcmtest_mv": 1000 * measure.trim_level(cx, lsb)}
 
 
@@ -358,6 +366,14 @@ def memory_figures(traces, codes):
     return figures
 
 
+def model_bench():
+    """benches/model.py, loaded under another name, since the model package is called model too."""
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).with_name("model.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "column"
     if mode not in ("column", "trim", "memory", "power"):
@@ -386,7 +402,11 @@ def main():
         else:
             figures["input_cm_mv"] = input_cm_mv(traces, range(timeline.FIRST_TRIAL, timeline.DONE_SLOT))
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
+    # the model last, so that a failed block run still leaves the column's figures in the log
+    if mode == "column":
+        for name, value in model_bench().column_figures(env, folder, figures).items():
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -118,13 +118,13 @@ alter rdrp resistance = 1k
 alter vdrn acmag = 1
 alter vdrp acmag = 1
 alter vdrp acphase = 180
-* 2 and 4 MHz, on the island's plateau. A sweep at typical, with the hold-cell switches at
-* L = 0.3 um, reads 220.2 fF at 0.1 MHz, 220.1 fF at 2 MHz and 219.9 fF at 4 MHz, while CS reads
-* 99.95 fF. Above about 10 MHz the switches and the pixel resistance start to cut CS off (0.15 % at
-* 10 MHz, 0.45 % at 20 MHz), and the island falls with them. The phi1 mid short holds the pair's
-* drains still, so the input capacitance no longer rises toward low frequencies. ngspice's ac lin 2
-* gives one point, so three are run and the middle one is unused.
-ac lin 3 2meg 4meg
+* 0.25 and 0.5 MHz, on the island's plateau at every corner. Sweeps of the drawn array from 0.1 to
+* 20 MHz read it within 0.2 % from 0.1 to 0.6 MHz at all four corners (288 fF at typical, 342 fF at
+* slow_cold), and CS stays flat to about 3 MHz. Above 1 MHz the island falls, most at slow_cold
+* (333 fF at 2 MHz, 318 fF at 4 MHz), where the earlier pair of 2 and 4 MHz failed the flatness
+* check. The conductance stays below 0.2 % of the susceptance at fast_hot. ngspice's ac lin 2 gives
+* one point, so three are run and the middle one is unused.
+ac lin 3 0.25meg 0.5meg
 * admittances per side in differential mode: bus current, and the pixel current through CS
 let v_diff = v(inn) - v(inp)
 let y_island = (i(vdrp) - i(vdrn)) / v_diff

@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Model bench: the block runs that the model of errors and noise needs at the run's corner, then the model."""
+
+import re
+import sys
+import time
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+# This file shares its name with the model package, so the project's root goes ahead of its folder.
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES] + [str(BENCHES)]
+from model import ParameterError, Parameters, read_parameters, write_parameters  # noqa: E402
+from model.figures import figures as model_figures  # noqa: E402
+import column  # noqa: E402
+import noise_island  # noqa: E402
+import tdi_measure as measure  # noqa: E402
+
+STAGES = 16
+CB_BITS = 7
+PARAMETER_FILE = "model_parameters.txt"
+PROBE_CELL = 8
+
+
+class BenchError(Exception):
+    pass
+
+
+# decks -------------------------------------------------------------------------------------------
+
+def deck_body(source):
+    """A deck without its title line, with one ngspice thread set at the top of its control section."""
+    lines = Path(source).read_text().split("\n")
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{source} does not start with a title line")
+    body = lines[1:]
+    starts = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if len(starts) != 1:
+        raise BenchError(f"{source} needs exactly one .control section, not {len(starts)}")
+    body.insert(starts[0] + 1, "set num_threads=1")
+    return "\n".join(body)
+
+
+def block_deck(env, source, title):
+    """A bench deck on the run's header and netlist. Inner nodes of the array are renamed as the
+    extraction flattens them, since ngspice would take an unknown node for a new, floating one."""
+    body = re.sub(r"\bxarr\.xc(\d+)\.(\w+)", lambda found: column.plate(env, int(found[1]), found[2]), deck_body(source))
+    return f"* model bench: {title}\n{column.header(env)}{body}"
+
+
+def printed(log, name):
+    """The one value that a run printed as `name = number`."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the run printed {name} {len(found)} times, not once")
+    try:
+        return measure._finite(float(found[0]), name)
+    except (ValueError, measure.MeasureError):
+        raise BenchError(f"{name} is not a number: {found[0]!r}") from None
+
+
+def run_deck(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    column.run_ngspice(deck, folder / f"{name}.log")
+    return (folder / f"{name}.log").read_text(errors="replace")
+
+
+# block runs --------------------------------------------------------------------------------------
+
+def ota_gain_db(env, folder):
+    log = run_deck(folder / "loop", "loop", block_deck(env, ROOT / "benches/loop.sp", "OTA loop gain"))
+    return printed(log, "gain_db")
+
+
+def noise_terms(env, folder):
+    """The noise bench's terms, with the island that its post script computes."""
+    where = folder / "noise"
+    run_deck(where, "noise", block_deck(env, ROOT / "benches/noise.sp", "noise of one integration"))
+    try:
+        values = noise_island.read_inputs(where / noise_island.INPUT)
+        terms = noise_island.figures(values)
+    except noise_island.NoiseError as error:
+        raise BenchError(f"noise bench: {error}") from None
+    return {**terms, "transfer_uv": values["transfer_uv"], "flush_uv": values["flush_uv"]}
+
+
+def selected_controls(cell):
+    controls = ["0 vdd 0 vdd 0 vdd"] * column.CELLS
+    controls[cell] = "vdd 0 0 vdd 0 vdd"
+    return " ".join(controls)
+
+
+def holding_deck(env, vdd):
+    """AC run of the array with one cell accessed in normal polarity and the others idle."""
+    vcm = vdd / 2
+    return f"""* model bench: holding capacitance of an accessed cell
+{column.header(env)}
+vsup vdd 0 {vdd}
+xarr vdd 0 inp inn outp outn {selected_controls(PROBE_CELL)} hold_array
+vinp inp 0 {vcm}
+vinn inn 0 {vcm}
+voutp outp 0 {vcm}
+voutn outn 0 {vcm}
+.control
+set num_threads=1
+alter voutp acmag = 1
+ac lin 1 1meg 1meg
+let i_inn_outp = imag(i(vinn))
+let i_inp_outp = imag(i(vinp))
+echo "i_inn_outp = $&i_inn_outp"
+echo "i_inp_outp = $&i_inp_outp"
+alter voutp acmag = 0
+alter voutn acmag = 1
+ac lin 1 1meg 1meg
+let i_inn_outn = imag(i(vinn))
+let i_inp_outn = imag(i(vinp))
+echo "i_inn_outn = $&i_inn_outn"
+echo "i_inp_outn = $&i_inp_outn"
+.endc
+.end
+"""
+
+
+def holding_ff(log, idle_cptotal_ff):
+    """The accessed cell's capacitance between the buses: its net bus capacitance less the idle array's."""
+    farads = {name: measure.capacitance(printed(log, name), 1e6)
+              for name in ("i_inn_outp", "i_inn_outn", "i_inp_outn", "i_inp_outp")}
+    accessed = measure.cptotal(farads["i_inn_outp"], farads["i_inn_outn"], farads["i_inp_outn"], farads["i_inp_outp"])
+    return accessed * 1e15 - idle_cptotal_ff
+
+
+def block_figures(env, folder, bus):
+    """Every block figure that the model takes, apart from the array's AC run, which the caller has."""
+    vdd = float(env["vdd"])
+    log = run_deck(folder / "holding", "holding", holding_deck(env, vdd))
+    noise = noise_terms(env, folder)
+    return {"ch_ff": holding_ff(log, bus["cptotal_ff"]), "gain_db": ota_gain_db(env, folder),
+            "node_ff": noise["island_ff"], "cs_ff": noise["cs_ff"], "reset_uv": noise["reset_uv"],
+            "transfer_uv": noise["transfer_uv"], "flush_uv": noise["flush_uv"]}
+
+
+# model -------------------------------------------------------------------------------------------
+
+def search_code(cptotal_lsb, bits=CB_BITS):
+    """The code the trim search aims at: the one nearest Cptotal, within the bank."""
+    cptotal_lsb = measure._finite(cptotal_lsb, "Cptotal")
+    return min(max(int(round(cptotal_lsb)), 0), 2 ** bits - 1)
+
+
+def parameters(bus, blocks, code, stages=STAGES):
+    return Parameters(
+        stages=stages, cs_ff=blocks["cs_ff"], ch_ff=blocks["ch_ff"], cg_top_ff=bus["cg_top_ff"],
+        cg_bottom_ff=bus["cg_bottom_ff"], cptotal_ff=bus["cptotal_ff"], cb_lsb_ff=bus["cb_lsb_ff"], cb_bits=CB_BITS,
+        cb_code=code, cx_ff=bus["cx_ff"], node_ff=blocks["node_ff"], gain_db=blocks["gain_db"],
+        reset_uv=blocks["reset_uv"], transfer_uv=blocks["transfer_uv"], flush_uv=blocks["flush_uv"])
+
+
+def neff_gap(neff, neff_model):
+    return abs(measure._finite(neff, "N_eff") - measure._finite(neff_model, "model N_eff"))
+
+
+def column_model(figures, blocks):
+    """The model at the column's own trim code, against the column's N_eff."""
+    model = model_figures(parameters(figures, blocks, int(figures["trim_code"])))
+    return {"neff_model": model["neff"], "neff_gap": neff_gap(figures["neff"], model["neff"])}
+
+
+def column_figures(env, folder, figures):
+    """For the column bench: the model's block runs at its corner, in a folder of their own."""
+    try:
+        return column_model(figures, block_figures(env, folder / "model", figures))
+    except (BenchError, ParameterError, measure.MeasureError, ValueError) as error:
+        sys.exit(f"column bench: model: {error}")
+
+
+def main():
+    started = time.monotonic()
+    env = column.environment()
+    folder = Path(env["dir"])
+    bus = column.bus_figures(env, float(env["vdd"]), folder)
+    blocks = block_figures(env, folder, bus)
+    chosen = parameters(bus, blocks, search_code(bus["cptotal_lsb"]))
+    write_parameters(folder / PARAMETER_FILE, chosen, f"model parameters at {env['corner']}, from the block runs beside this file")
+    used = read_parameters(folder / PARAMETER_FILE)
+    figures = {**vars(used), "cptotal_lsb": used.cptotal_lsb, **model_figures(used)}
+    figures["bench_seconds"] = time.monotonic() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ParameterError, measure.MeasureError, ValueError) as error:
+        sys.exit(f"model bench: {error}")

@@ -75,6 +75,24 @@ VCMTEST is set against the `vcm` sense pin so that the threshold sits half an ou
 
 The bench takes Cg as the value of Cx, which is sized to the plates' effective capacitance; with Cx = 18.2 fF and an LSB of 1.066 fF (the column bench's AC run of the extracted array at typical) that is 304.3 mV. A code can also be loaded directly through `code_in` and `load`. With `load` held high in test mode, every trial runs at `code_in` instead of the search's trial code, which characterises the trim (the memory bench uses it).
 
+## Model
+
+The Python model in `model/` follows one holding capacitor through its 16 integrations and the read. At each access the charge balance of the input node gives the output from the charge that the accessed plate brings back, the sample on CS, Cptotal, Cb at its code, Cx, the OTA's DC gain and the capacitance of the input node. A plate that leaves the output bus keeps its charge to ground and brings it onto the input node at the next swap, so Cg is a gain per access that Cx cancels, while Cptotal is a loss that Cb cancels. N_eff is taken the way the column bench takes it, the read over the first integration, bright minus dark.
+
+For the SNR, 200000 frames (fixed seed) look at a dim line of a push-broom scene, 2500 electrons a look at 15 uV per electron, which is 37.5 mV with 0.75 mV rms of photon noise. Every integration and the read add the noise bench's reset, transfer and flush terms. snr_gain_db is the read's SNR over that of the first integration. The ideal gain is 10 log10(16) = 12.04 dB, and the read's own circuit noise takes about 0.13 dB of it.
+
+`benches/model.py` runs the blocks at the corner: the array's AC run of the column bench (Cptotal, the Cb LSB, each plate's capacitance to ground with its switches off, Cx), an AC run with one cell accessed (CH), the loop deck (OTA gain) and the noise deck with its island. It writes `model_parameters.txt` into its run folder, takes the code nearest Cptotal, which is where the trim search aims, and runs the model from that file. The column bench runs the same model at its own trim code and prints neff_model and neff_gap.
+
+| figure (model, extracted array) | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Cptotal (LSB), limits 13 to 114 | 16.40 | 15.01 | 14.99 | 18.07 |
+| Cb code nearest Cptotal | 16 | 15 | 15 | 18 |
+| N_eff (stages), stretch 15.6 | 15.10 | 14.87 | 14.90 | 15.66 |
+| SNR gain at 16 stages (dB), limit 11.6 | 11.91 | 11.92 | 11.90 | 11.90 |
+| Noise of one integration (uV) | 708.4 | 618.2 | 728.6 | 838.2 |
+
+These come from `signoff sim signoff/tdi_column.toml model` at each corner on this branch, about two minutes each on one core, not from a CI run. At the column's trim codes of the CI run of b53c18f the model gives 15.10, 15.54, 15.57 and 15.32 stages against the column's 16.23, 16.10, 16.31 and 16.41, 0.57 to 1.12 stages apart, so the specification's agreement within 0.3 stages is missed at every corner. The switches-off plate capacitance leaves out the charge of the output switch that stays on the plate when it opens, about 4 to 5 fF a plate at small outputs (design notes).
+
 ## Pins
 
 | pin | direction | function |
@@ -100,7 +118,8 @@ The bench takes Cg as the value of Cx, which is sized to the plates' effective c
 | layout/ | the Magic script that draws the hold array, and the script of its pictures |
 | spice/tdi_column.spice | column top, with the sequencer through d_cosim |
 | rtl/tdi_ctrl.sv | sequencer and trim search |
-| benches/ | column, trim, memory and power (column.py), loop, settle, noise, comparator and array decks, measurement code, crossed corners |
+| benches/ | column, trim, memory and power (column.py), the model bench (model.py), loop, settle, noise, comparator and array decks, measurement code, crossed corners |
+| model/ | Python model of errors and noise: charge recursion, effective stages, SNR over frames, parameter file |
 | signoff/ | sign-off configurations of the column and of the drawn array, locked limits, open items |
 | doc/ | design review and design notes |
 

@@ -107,6 +107,12 @@ The settling runs used a stand-in hold cell with the new switch sizes before the
 - **Offset.** The sampling nodes are reset from the preamplifier outputs while track is high, so the preamplifier stores its own offset. Over the 8 mismatch samples at typ the two strobes trip with a sigma of 2.95 and 2.33 mV, and the read threshold (both above) at 1.19 mV mean and 2.26 mV sigma.
 - **Leakage at fast_hot.** Between the flip and the read one preamplifier output falls near vss and the off reset switch leaked 0.49 nA from a sampling node. Reset switches of 0.3/0.13 bring the threshold error there to 0.75 mV.
 
+## Model
+
+- **No transfer noise on the drawn array.** The model bench's first run at typical read a transfer term of zero. The bench builds the noise deck from the run's header, its netlist and the deck's body, and the deck probes the plates of cell 0 by their schematic names (xarr.xc0.ya), which the extraction flattens to xarr.xc0_ya, so ngspice took them for new, floating nodes. The bench now renames the array's inner nodes as the column bench's AC run does, and a zero term still stops it.
+- **Noise island not flat at slow_cold.** The model bench runs the noise deck at every corner, and at slow_cold the island read 332.7 fF at 2 MHz and 317.7 fF at 4 MHz, 4.5 % apart, so the deck's flatness check stopped the bench. Sweeps from 0.1 to 20 MHz at the four corners found the island within 0.2 % from 0.1 to 0.6 MHz (287.9 fF at typical, 341.6 fF at slow_cold) and falling above 1 MHz. The deck now reads it at 0.25 and 0.5 MHz, which moves the typical reset term from 488.6 to 488.7 uV.
+- **Model N_eff below the column's (open).** With each plate's capacitance to the rest taken from the array's AC run with its switches off (14.4 fF top, 17.3 fF bottom at typical), the model gives 15.10, 15.54, 15.57 and 15.32 stages at the column's trim codes of the CI run of commit b53c18f, against the column's 16.23, 16.10, 16.31 and 16.41, so the two are 0.57 to 1.12 stages apart. The column's own trace of that run at typical shows where. The bright line's first integration gave 36.75 mV, and each later access added 0.44 to 2.0 mV more than that after a normal access and 0.1 to 0.4 mV more after a swapped one, as long as the output stayed below about 400 mV. So the bottom plate brings back about 1.0 % more of the held charge than the model gives and the top plate about 1.3 % more, which is about 4 and 5 fF beyond their switches-off figures, and the gain falls at the largest outputs. This is the output switch's channel charge that stays on the plate when it opens (see Effective plate capacitance above). A scratch transient of the array alone, with ideal buses and the real drivers, moved the top plate by 3.7 fF at typical with 150 mV a side, and the model with that figure would still sit about 0.4 stages low there. It is not in the bench, and no fitted term is added.
+
 ## Earlier blocks
 
 - **Hold-cell switches at slow_cold.** At ss, -20 C and 1.08 V the minimum-length switches had a dead zone near 0.5 V, the access path reached 107 to 169 kOhm, phi2 rang and one phi1 left 4.4 % of a capacitor uncleared. Switches of L = 0.3 to 0.4 um (headroom section) bring the worst path to 14.8 kOhm and the clear to 0.03 %.
