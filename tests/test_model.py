@@ -108,6 +108,15 @@ def test_polarity_alternation_cancels_a_sampling_phase_coupling_pairwise():
     assert effective_stages(coupled, 16) == pytest.approx(16.08, abs=0.01)
 
 
+def test_uncompensated_128_stages_of_the_paper():
+    # "A 128-stage analog-domain TDI accumulator with charge compensation for CMOS image sensors",
+    # section 2: CS = CH = 850 fF, Cptotal = 70 fF and a coupling of 0.542 fF, no swaps and no Cb,
+    # reach only 12.03 stages; Cb = Cptotal with alternating polarity gives all 128 back
+    paper = dict(cs=850 * FF, ch=850 * FF, cptotal=70 * FF, coupling=0.542 * FF)
+    assert effective_stages(column(**paper), 128, sequence=[NORMAL] * 129) == pytest.approx(12.03, abs=0.02)
+    assert effective_stages(column(**paper, cb=70 * FF), 128) == pytest.approx(128, abs=0.1)
+
+
 def test_without_swaps_cx_is_a_plain_loss():
     plates = column(cg_top=18.2 * FF, cg_bottom=18.2 * FF, cx=18.2 * FF)
     assert effective_stages(plates, 16, sequence=[NORMAL] * 17) == pytest.approx(powers(400 / 418.2), rel=1e-12)
