@@ -8,8 +8,10 @@ xbias vdd 0 ref ibias vcm bias
 
 * The run starts from rest (uic): the first slot powers the OTA up, and three more slots
 * with cell 5 (cleared) in feedback let the SC CMFB settle. Slots 4 and 5 integrate two
-* full-scale samples onto cell 3, 300 mV a side, and slot 6 reads it. The test slot keeps
-* phi2 high for 285 ns to give a final value. Control lines have 0.5 ns edges through 500 Ohm.
+* full-scale samples onto cell 3, 300 mV a side, and slot 6 reads it. Slot 5 swaps the plates
+* and the sample's sign, as the column does, because Cx only cancels the plate charge that a
+* swap moves: without a swap it takes 4 % of every access. The test slot keeps phi2 high for
+* 285 ns to give a final value. Control lines have 0.5 ns edges through 500 Ohm.
 vphi1 phi1_source 0 pwl(0n {vdd} 110n {vdd} 110.5n 0 250n 0 250.5n {vdd} 360n {vdd} 360.5n 0 500n 0 500.5n {vdd} 610n {vdd} 610.5n 0 750n 0 750.5n {vdd} 860n {vdd} 860.5n 0 1000n 0 1000.5n {vdd} 1110n {vdd} 1110.5n 0 1250n 0 1250.5n {vdd} 1360n {vdd} 1360.5n 0 1500n 0 1500.5n {vdd} 1610n {vdd} 1610.5n 0)
 rphi1 phi1_source phi1 500
 vphi1b phi1b_source 0 pwl(0n 0 110n 0 110.5n {vdd} 250n {vdd} 250.5n 0 360n 0 360.5n {vdd} 500n {vdd} 500.5n 0 610n 0 610.5n {vdd} 750n {vdd} 750.5n 0 860n 0 860.5n {vdd} 1000n {vdd} 1000.5n 0 1110n 0 1110.5n {vdd} 1250n {vdd} 1250.5n 0 1360n 0 1360.5n {vdd} 1500n {vdd} 1500.5n 0 1610n 0 1610.5n {vdd})
@@ -22,10 +24,14 @@ vphi2 phi2_source 0 pwl(0n 0 115n 0 115.5n {vdd} 245n {vdd} 245.5n 0 365n 0 365.
 rphi2 phi2_source phi2 500
 vphi2b phi2b_source 0 pwl(0n {vdd} 115n {vdd} 115.5n 0 245n 0 245.5n {vdd} 365n {vdd} 365.5n 0 495n 0 495.5n {vdd} 615n {vdd} 615.5n 0 745n 0 745.5n {vdd} 865n {vdd} 865.5n 0 995n 0 995.5n {vdd} 1115n {vdd} 1115.5n 0 1245n 0 1245.5n {vdd} 1365n {vdd} 1365.5n 0 1495n 0 1495.5n {vdd} 1615n {vdd} 1615.5n 0)
 rphi2b phi2b_source phi2_b 500
-vseln3 seln3_source 0 pwl(0n 0 1115n 0 1115.5n {vdd} 1245n {vdd} 1245.5n 0 1365n 0 1365.5n {vdd} 1495n {vdd} 1495.5n 0 1615n 0 1615.5n {vdd})
+vseln3 seln3_source 0 pwl(0n 0 1115n 0 1115.5n {vdd} 1245n {vdd} 1245.5n 0 1615n 0 1615.5n {vdd})
 rseln3 seln3_source seln3 500
-vseln3b seln3b_source 0 pwl(0n {vdd} 1115n {vdd} 1115.5n 0 1245n 0 1245.5n {vdd} 1365n {vdd} 1365.5n 0 1495n 0 1495.5n {vdd} 1615n {vdd} 1615.5n 0)
+vseln3b seln3b_source 0 pwl(0n {vdd} 1115n {vdd} 1115.5n 0 1245n 0 1245.5n {vdd} 1615n {vdd} 1615.5n 0)
 rseln3b seln3b_source seln3_b 500
+vsels3 sels3_source 0 pwl(0n 0 1365n 0 1365.5n {vdd} 1495n {vdd} 1495.5n 0)
+rsels3 sels3_source sels3 500
+vsels3b sels3b_source 0 pwl(0n {vdd} 1365n {vdd} 1365.5n 0 1495n 0 1495.5n {vdd})
+rsels3b sels3b_source sels3_b 500
 vseln5 seln5_source 0 pwl(0n 0 115n 0 115.5n {vdd} 245n {vdd} 245.5n 0 365n 0 365.5n {vdd} 495n {vdd} 495.5n 0 615n 0 615.5n {vdd} 745n {vdd} 745.5n 0 865n 0 865.5n {vdd} 995n {vdd} 995.5n 0)
 rseln5 seln5_source seln5 500
 vseln5b seln5b_source 0 pwl(0n {vdd} 115n {vdd} 115.5n 0 245n 0 245.5n {vdd} 365n {vdd} 365.5n 0 495n 0 495.5n {vdd} 615n {vdd} 615.5n 0 745n 0 745.5n {vdd} 865n {vdd} 865.5n 0 995n 0 995.5n {vdd})
@@ -43,12 +49,12 @@ ridleb idleb_source idle_b 500
 
 xota vdd 0 inp inn outp outn vcm ibias hold phi1 phi1_b phi2 phi2_b ota
 
-* hold array, cell 3 read in normal polarity in the test slot
+* hold array, cell 3 normal in slots 4 and 6 and swapped in slot 5
 xarr vdd 0 inp inn outp outn
 + idle idle_b idle idle_b idle idle_b
 + idle idle_b idle idle_b idle idle_b
 + idle idle_b idle idle_b idle idle_b
-+ seln3 seln3_b idle idle_b idle idle_b
++ seln3 seln3_b sels3 sels3_b idle idle_b
 + idle idle_b idle idle_b idle idle_b
 + seln5 seln5_b idle idle_b clr5 clr5_b
 + idle idle_b idle idle_b idle idle_b
@@ -65,15 +71,15 @@ xarr vdd 0 inp inn outp outn
 + hold_array
 
 * Sampling capacitors, driven by the bench: in slots 4 and 5 their input plates step 0.6 V
-* a side, in opposite directions, at the start of phi2, which leaves 150 mV a side on cell 3
-* each time. In phi1 the first stage has no DC feedback and the operating point does not
+* a side at the start of phi2, with opposite signs on the two sides and in the two slots,
+* which leaves 150 mV a side on cell 3 each time. In phi1 the first stage has no DC feedback and the operating point does not
 * converge, so the run starts from rest and charges cell 3 the way the sampler does.
 xcsp inp csp cap_cmim w=8.1u l=8.1u m=1
 xcsn inn csn cap_cmim w=8.1u l=8.1u m=1
 vcsp csp_source 0 pwl(0n {0.5*vdd} 1000n {0.5*vdd} 1001n {0.5*vdd-0.3} 1115n {0.5*vdd-0.3} 1116n {0.5*vdd+0.3}
-+ 1248n {0.5*vdd+0.3} 1249n {0.5*vdd-0.3} 1365n {0.5*vdd-0.3} 1366n {0.5*vdd+0.3} 1498n {0.5*vdd+0.3} 1499n {0.5*vdd})
++ 1365n {0.5*vdd+0.3} 1366n {0.5*vdd-0.3} 1498n {0.5*vdd-0.3} 1499n {0.5*vdd})
 vcsn csn_source 0 pwl(0n {0.5*vdd} 1000n {0.5*vdd} 1001n {0.5*vdd+0.3} 1115n {0.5*vdd+0.3} 1116n {0.5*vdd-0.3}
-+ 1248n {0.5*vdd-0.3} 1249n {0.5*vdd+0.3} 1365n {0.5*vdd+0.3} 1366n {0.5*vdd-0.3} 1498n {0.5*vdd-0.3} 1499n {0.5*vdd})
++ 1365n {0.5*vdd-0.3} 1366n {0.5*vdd+0.3} 1498n {0.5*vdd+0.3} 1499n {0.5*vdd})
 rcsp csp_source csp 500
 rcsn csn_source csn 500
 
