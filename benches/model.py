@@ -131,12 +131,52 @@ def holding_ff(log, idle_cptotal_ff):
     return accessed * 1e15 - idle_cptotal_ff
 
 
+# The integrator's own run of two accesses and a read: the settle bench's deck, with the samples
+# at half its swing, so that the outputs pass 150 and 300 mV as a mid-scale sum does.
+RETENTION_STEP = 0.15
+RETENTION_TIMES = {"first": 1240e-9, "second": 1490e-9, "read": 1895e-9}
+
+
+def retention_deck(env):
+    """benches/settle.sp at RETENTION_STEP a side, printing the output at the end of each access."""
+    body = deck_body(ROOT / "benches/settle.sp")
+    for sign in ("-", "+"):
+        if body.count(f"0.5*vdd{sign}0.3") != 6:
+            raise BenchError("benches/settle.sp no longer steps its samples by 0.3 V")
+        body = body.replace(f"0.5*vdd{sign}0.3", f"0.5*vdd{sign}{RETENTION_STEP}")
+    probes = "\n".join(f"meas tran v_{name} find vd at={time * 1e9:.0f}n" for name, time in RETENTION_TIMES.items())
+    if body.count("\n.endc") != 1:
+        raise BenchError("benches/settle.sp needs exactly one .endc")
+    body = body.replace("\n.endc", "\n" + probes + "\n.endc")
+    return f"* model bench: two accesses and a read of the integrator\n{column.header(env)}{body}"
+
+
+def retention_capacitances(first, second, read, cs_ff, ch_ff, step=RETENTION_STEP):
+    """Each plate's effective capacitance to ground, from what the integrator keeps at a swap.
+
+    The first access puts 4 step CS / D on the output, D being the feedback capacitance. The second,
+    swapped, keeps a_top = (|second| - first) / first of the first, with the top plate arriving at
+    the input bus, and the read keeps a_bottom = read / |second|, with the bottom plate arriving.
+    A plate that brings C_eff times its old output back gives a = (CH + C_eff) / D."""
+    first, second, read = (measure._finite(value, name) for value, name in
+                           ((first, "first access"), (second, "second access"), (read, "read")))
+    if not (first > 0 and second < -first and read > 0):
+        raise BenchError(f"accesses of the integrator out of order: {first:g}, {second:g}, {read:g} V")
+    feedback_ff = 4 * step * cs_ff / first
+    keep_top = (-second - first) / first
+    keep_bottom = read / -second
+    return {"feedback_ff": feedback_ff, "keep_top": keep_top, "keep_bottom": keep_bottom,
+            "cg_top_ff": keep_top * feedback_ff - ch_ff, "cg_bottom_ff": keep_bottom * feedback_ff - ch_ff}
+
+
 def block_figures(env, folder, bus):
     """Every block figure that the model takes, apart from the array's AC run, which the caller has."""
     vdd = float(env["vdd"])
-    log = run_deck(folder / "holding", "holding", holding_deck(env, vdd))
+    ch_ff = holding_ff(run_deck(folder / "holding", "holding", holding_deck(env, vdd)), bus["cptotal_ff"])
     noise = noise_terms(env, folder)
-    return {"ch_ff": holding_ff(log, bus["cptotal_ff"]), "gain_db": ota_gain_db(env, folder),
+    log = run_deck(folder / "retention", "retention", retention_deck(env))
+    kept = retention_capacitances(*(printed(log, f"v_{name}") for name in RETENTION_TIMES), noise["cs_ff"], ch_ff)
+    return {**kept, "ch_ff": ch_ff, "gain_db": ota_gain_db(env, folder),
             "node_ff": noise["island_ff"], "cs_ff": noise["cs_ff"], "reset_uv": noise["reset_uv"],
             "transfer_uv": noise["transfer_uv"], "flush_uv": noise["flush_uv"]}
 
@@ -151,8 +191,8 @@ def search_code(cptotal_lsb, bits=CB_BITS):
 
 def parameters(bus, blocks, code, stages=STAGES):
     return Parameters(
-        stages=stages, cs_ff=blocks["cs_ff"], ch_ff=blocks["ch_ff"], cg_top_ff=bus["cg_top_ff"],
-        cg_bottom_ff=bus["cg_bottom_ff"], cptotal_ff=bus["cptotal_ff"], cb_lsb_ff=bus["cb_lsb_ff"], cb_bits=CB_BITS,
+        stages=stages, cs_ff=blocks["cs_ff"], ch_ff=blocks["ch_ff"], cg_top_ff=blocks["cg_top_ff"],
+        cg_bottom_ff=blocks["cg_bottom_ff"], cptotal_ff=bus["cptotal_ff"], cb_lsb_ff=bus["cb_lsb_ff"], cb_bits=CB_BITS,
         cb_code=code, cx_ff=bus["cx_ff"], node_ff=blocks["node_ff"], gain_db=blocks["gain_db"],
         reset_uv=blocks["reset_uv"], transfer_uv=blocks["transfer_uv"], flush_uv=blocks["flush_uv"])
 

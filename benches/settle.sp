@@ -74,8 +74,8 @@ xarr vdd 0 inp inn outp outn
 * a side at the start of phi2, with opposite signs on the two sides and in the two slots,
 * which leaves 150 mV a side on cell 3 each time. In phi1 the first stage has no DC feedback and the operating point does not
 * converge, so the run starts from rest and charges cell 3 the way the sampler does.
-xcsp inp csp cap_cmim w=8.1u l=8.1u m=1
-xcsn inn csn cap_cmim w=8.1u l=8.1u m=1
+xcsp inp csp cap_cmim w=8.11u l=8.11u m=1
+xcsn inn csn cap_cmim w=8.11u l=8.11u m=1
 vcsp csp_source 0 pwl(0n {0.5*vdd} 1000n {0.5*vdd} 1001n {0.5*vdd-0.3} 1115n {0.5*vdd-0.3} 1116n {0.5*vdd+0.3}
 + 1365n {0.5*vdd+0.3} 1366n {0.5*vdd-0.3} 1498n {0.5*vdd-0.3} 1499n {0.5*vdd})
 vcsn csn_source 0 pwl(0n {0.5*vdd} 1000n {0.5*vdd} 1001n {0.5*vdd+0.3} 1115n {0.5*vdd+0.3} 1116n {0.5*vdd-0.3}

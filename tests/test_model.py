@@ -268,8 +268,10 @@ def test_neff_gap_either_way(neff, model):
     assert bench.neff_gap(neff, model) == pytest.approx(1.13, rel=1e-9)
 
 
+# the plates as the bus run of bus_ac_typ.log gives them, switches off
 TYP_BLOCKS = {"ch_ff": 389.12628, "gain_db": 73.0709, "node_ff": 287.7593, "cs_ff": 99.951692,
-              "reset_uv": 488.5965, "transfer_uv": 483.421, "flush_uv": 171.046}
+              "reset_uv": 488.5965, "transfer_uv": 483.421, "flush_uv": 171.046,
+              "cg_top_ff": 14.404987, "cg_bottom_ff": 17.253987}
 
 
 def test_column_model_on_the_typical_bus_run():
@@ -289,8 +291,44 @@ def test_bus_run_without_the_bank_fails():
         bench.column.bus_values(CASES / "bus_ac_no_bank.log")
 
 
-def test_parameters_take_the_plates_from_the_bus_run():
+def test_parameters_take_every_capacitance_from_the_block_runs():
     figures = bench.column.bus_values(CASES / "bus_ac_typ.log")
     chosen = vars(bench.parameters(figures, TYP_BLOCKS, bench.search_code(figures["cptotal_lsb"])))
     written = vars(read_parameters(CASES / "parameters_typ.txt"))
     assert chosen == pytest.approx(written, rel=1e-7)
+
+
+# integrator run ----------------------------------------------------------------------------------
+
+def test_retention_gives_each_plate_its_effective_capacitance():
+    # D = 408 fF: the first access of 0.15 V a side is 4 x 0.15 x 100 / 408 = 147.06 mV; the top
+    # plate keeps all of it and the bottom plate 1.002 of the swapped output
+    first = 0.6 * 100 / 408
+    kept = bench.retention_capacitances(first, -2 * first, 1.002 * 2 * first, 100.0, 389.0)
+    assert kept["feedback_ff"] == pytest.approx(408.0)
+    assert kept["cg_top_ff"] == pytest.approx(19.0, abs=1e-6)
+    assert kept["cg_bottom_ff"] == pytest.approx(1.002 * 408 - 389, abs=1e-6)
+
+
+def test_retention_tells_the_plates_apart():
+    first = 0.6 * 100 / 408
+    kept = bench.retention_capacitances(first, -1.99 * first, 2.0 * first, 100.0, 389.0)
+    assert kept["cg_top_ff"] < 19.0 - 3.0 < kept["cg_bottom_ff"]
+
+
+@pytest.mark.parametrize("first, second, read", [
+    (0.147, 0.294, 0.294),            # no swap of the sign
+    (-0.147, 0.294, -0.294),          # every sign turned
+    (0.294, -0.147, 0.147),           # first and second exchanged
+    (0.147, float("nan"), 0.294),     # a failed measure
+])
+def test_retention_refuses_accesses_out_of_order(first, second, read):
+    with pytest.raises((bench.BenchError, bench.measure.MeasureError)):
+        bench.retention_capacitances(first, second, read, 100.0, 389.0)
+
+
+def test_retention_deck_halves_the_settle_bench_samples():
+    deck = bench.retention_deck({"header": "header.spice", "netlist": "cells.spice"})
+    assert deck.count("0.5*vdd-0.15") == 6 and deck.count("0.5*vdd+0.15") == 6
+    assert "0.5*vdd-0.3" not in deck
+    assert deck.index("v_read") < deck.index(".endc")

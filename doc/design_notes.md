@@ -60,20 +60,36 @@ The pixel common mode of 0.4 to 0.8 V with 75 mV a side stays inside the range w
 
 ## Crossed corners
 
-Each block's short bench ran once at the four crossings outside the locked corners, from scratch copies of the decks with the kit's corner models: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss at -20 C and 1.08 V with the bcs resistor and capacitor corners, and ff at 85 C and 1.32 V with the wcs ones. `make crossed` runs the project's own decks at the same crossings, and has not been run whole yet.
+Each block's short bench ran at the four crossings that the specification's ranges allow beyond the locked corners: ss at -20 C and 1.32 V with the wcs passives, ff at 85 C and 1.08 V with the bcs ones, ss at -20 C and 1.08 V with bcs passives, and ff at 85 C and 1.32 V with wcs passives (`benches/crossed_corners.toml`). The first table is `make crossed` on commit 54bdd39, schematic blocks with the extracted array.
 
-| block and bench | ss, -20 C, 1.32 V | ff, 85 C, 1.08 V | ss with bcs | ff with wcs |
+| bench | ss, -20 C, 1.32 V | ff, 85 C, 1.08 V | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|
-| OTA, loop gain / PM / CM PM (dB, deg) | 76.9 / 91.6 / 137.5 | 69.4 / 86.5 / 126.1 | 75.0 / 85.8 / 117.6 | 71.1 / 92.1 / 133.2 |
-| OTA, gain at +-300 mV (dB) | 76.5 | 67.3 | 73.5 | 69.8 |
-| OTA with the array, settling (ns) | 74.0 | 53.7 | 62.7 | 67.7 |
+| loop: gain / PM / CM PM (dB, deg) | 76.9 / 91.6 / 137.5 | 69.4 / 86.5 / 125.9 | 75.0 / 85.8 / 117.2 | 71.1 / 92.1 / 133.1 |
+| loop: gain at +-300 mV (dB) | 76.5 | 67.3 | 73.5 | 69.8 |
+| settle (ns) | 77.9 | 58.3 | no settling (285) | 70.9 |
+| noise (uV) | 608.2 | 837.4 | no value | 729.9 |
+| comparator: threshold error (mV) / decision (ns) | 0.25 / 1.8 | 0.75 / 2.4 | 0.25 / 2.7 | 0.75 / 2.0 |
+| memory: trial memory (LSB) / output CM (mV) | 0.0005 / 7.5 | 0.77 / 8.8 | 0.002 / 4.1 | 0.088 / 5.2 |
+
+The memory bench also ran at slow_hot, the one locked corner it had not seen: 0.003 LSB and 0.4 mV.
+
+What failed, and what was done:
+
+- **Settle bench at ss with bcs passives.** The read ended at 536 mV, more than 60 mV from 600 mV, so the bench reported no settling. Its waveform showed no slewing or clipping: each access lost about 4.5 % because the bench integrated twice in normal polarity, and Cx, which only cancels the plate charge that a swap moves, then takes its share of every access. At slow_cold the same bench ended at 549 mV and passed by 11 mV. The bench now swaps the plates and the sample's sign in its second integration, as the column does. It reads 576 mV at ss with bcs passives and settles in 63.0 ns there, and 80.1, 59.6 and 72.3 ns at the other crossings. At the locked corners it gives 69.3 (typ), 82.6 (slow_cold), 79.9 (slow_hot) and 57.2 ns (fast_hot).
+- **Noise island at ss with bcs passives.** The island read 318.5 fF at 2 MHz and 304.8 fF at 4 MHz, and the post script refused it. The noise deck now reads the island at 0.25 and 0.5 MHz (see Model below). The noise row is set at typ alone, so no row was missed.
+- **Trial memory at ff, 85 C, 1.08 V.** 0.77 LSB against 0.25, from the floating idle plates (see the load reset under Column and benches). It fails at fast_hot as well and is listed in `signoff/pending`.
+- **Output common mode in the memory bench.** 7.5 mV at ss, 1.32 V and 8.8 mV at ff, 1.08 V, against the 7 mV of the column's own row. The memory bench reads the output common mode at its four fixed-code reads, one of them over range. Listed in `signoff/pending`.
+
+The block runs made before the array was drawn (stand-in hold cell, scratch decks) gave the access path and leakage of the hold cell at the crossings:
+
+| block and bench | ss, -20 C, 1.32 V | ff, 85 C, 1.08 V | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|
 | hold cell, worst access path (kOhm) | 5.7 | 5.8 | 14.8 | 4.0 |
 | hold cell, leakage per capacitor over a line | | 36 to 46 pA (0.13 to 0.16 %) | | 15.7 to 16.1 pA |
 | sampler, tracking error after 105 ns | under 5e-4 % | under 5e-4 % | under 5e-4 % | under 5e-4 % |
 | drivers, worst edge (ns) | 0.31 | | 0.43 | |
-| comparator, threshold error (mV) | 0.25 | 0.75 | 0.25 | 0.75 |
 
-The settling runs used a stand-in hold cell with the new switch sizes before the cell was final. One case fails: at ff, 85 C and 1.08 V the plates of an idle cell lose 0.13 to 0.16 % of their charge over a line, against the 0.1 % of the leakage budget. It is listed with the leakage at fast_hot in `signoff/pending`. The noise and memory benches were not run at the crossings.
+At ff, 85 C and 1.08 V the plates of an idle cell lose 0.13 to 0.16 % of their charge over a line, against the 0.1 % of the leakage budget. It is listed with the leakage at fast_hot in `signoff/pending`.
 
 ## Hold array layout
 
@@ -115,7 +131,10 @@ The settling runs used a stand-in hold cell with the new switch sizes before the
 
 - **No transfer noise on the drawn array.** The model bench's first run at typical read a transfer term of zero. The bench builds the noise deck from the run's header, its netlist and the deck's body, and the deck probes the plates of cell 0 by their schematic names (xarr.xc0.ya), which the extraction flattens to xarr.xc0_ya, so ngspice took them for new, floating nodes. The bench now renames the array's inner nodes as the column bench's AC run does, and a zero term still stops it.
 - **Noise island not flat at slow_cold.** The model bench runs the noise deck at every corner, and at slow_cold the island read 332.7 fF at 2 MHz and 317.7 fF at 4 MHz, 4.5 % apart, so the deck's flatness check stopped the bench. Sweeps from 0.1 to 20 MHz at the four corners found the island within 0.2 % from 0.1 to 0.6 MHz (287.9 fF at typical, 341.6 fF at slow_cold) and falling above 1 MHz. The deck now reads it at 0.25 and 0.5 MHz, which moves the typical reset term from 488.6 to 488.7 uV.
-- **Model N_eff below the column's (open).** With each plate's capacitance to the rest taken from the array's AC run with its switches off (14.4 fF top, 17.3 fF bottom at typical), the model gives 15.10, 15.54, 15.57 and 15.32 stages at the column's trim codes of the CI run of commit b53c18f, against the column's 16.23, 16.10, 16.31 and 16.41, so the two are 0.57 to 1.12 stages apart. The column's own trace of that run at typical shows where. The bright line's first integration gave 36.75 mV, and each later access added 0.44 to 2.0 mV more than that after a normal access and 0.1 to 0.4 mV more after a swapped one, as long as the output stayed below about 400 mV. So the bottom plate brings back about 1.0 % more of the held charge than the model gives and the top plate about 1.3 % more, which is about 4 and 5 fF beyond their switches-off figures, and the gain falls at the largest outputs. This is the output switch's channel charge that stays on the plate when it opens (see Effective plate capacitance above). A scratch transient of the array alone, with ideal buses and the real drivers, moved the top plate by 3.7 fF at typical with 150 mV a side, and the model with that figure would still sit about 0.4 stages low there. It is not in the bench, and no fitted term is added.
+- **Model N_eff below the column's (open, three attempts).** The row asks for the model and the column within 0.3 stages. Each attempt changes only where the plates' capacitance to ground comes from, and none fits a term to the column.
+  1. The array's AC run with the switches off (14.4 fF top, 17.3 fF bottom at typical). On the bus runs and trim codes of the CI run of commit b53c18f the model gives 15.10, 15.54, 15.57 and 15.32 stages against the column's 16.23, 16.10, 16.31 and 16.41, 0.57 to 1.12 apart. The column's trace at typical shows where: the bright line's first integration is 36.75 mV, the model's 36.8 mV, but each later access keeps 1.002 to 1.006 of the held sum at outputs below 400 mV, where the model keeps 0.993, and 0.997 at full scale.
+  2. A transient of the array with the probe cell accessed normal, swapped and normal, its buses held by sources, counting the charge that each arriving plate brings to the input buses. Counted over the whole slot it read -20 fF, because the output step couples through the bus capacitance; counted from 100 ns, after the step, it reads 14.8 fF top and 16.7 fF bottom at typical, about the AC figures, and the model 15.07 stages at code 16 (model bench at typ, schematic blocks and extracted array).
+  3. The integrator's own run: the settle bench's deck, OTA, bias and extracted array, with two accesses (normal, then swapped) and a read at half its swing. It keeps 0.9999 with the top plate arriving and 1.0014 with the bottom one at typical, against 0.997 at full swing and 1.001 and 1.004 at a quarter, so the plate charge grows as the output falls. With those effective capacitances (17.8 and 18.5 fF) the model gives about 15.84 stages at code 16, still about 0.4 below the column. The bench keeps this third form. The settle deck has plain MIMs for Cb and Cx and drives CS directly, so the switches of the sampler and the Cb bank, which the column has, are not in it.
 
 ## Earlier blocks
 
