@@ -30,6 +30,7 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Trim 4 LSB high and reads 5 % low.** In the CI run of commit 6cd2065 the trim landed at codes 21, 22, 21 and 22 against Cptotal of 16.8, 15.4, 15.4 and 18.5 LSB, and the moving scene read 4.6 to 6.4 % below its ideal sums. The search aims at Cb = Cptotal + Cx - Cg, where Cg is the capacitance that a swap really moves with each plate, so those codes put Cg at 17.8 to 19.4 fF against the 23.4 fF of Cx. Once Cb cancels the loss, each access adds CS/(CH + Cg) of the pixel signal, so a 400 fF MIM gives 4.8 % less than 100/400. The holding MIM is now 380.8 fF, which with its plate holds 400 fF, and Cx is 18.2 fF. Cx follows the MIM corner and Cg does not, so Cx sits about 0.9 fF below Cg at typical, which centres the trim error between the wcs and bcs cap corners (about +1.5 and -1.5 LSB expected). The trim level now takes CS over the drawn MIM. A column run at typical with these sizes (before the bus and OTA changes below) trimmed to code 17 against 16.8 LSB (0.20 LSB), with N_eff 16.43 and a TDI error of 0.85 %, in 64.5 minutes on one core.
 - **Trial memory after an over-range trial.** A memory run at typical (codes 17, 16, 127, 16, with the smaller CH and Cx) read 565.0 mV after the over-range trial against 605.1 mV after a normal one, 2.6 LSB. The waveforms showed why. While the outputs sat at the rails, the first stage ran with all its tail current on one side, and its common mode, which M9 and M10 (about 2 MOhm each) feed back to the load gates, drifted over the whole trial. At the ends of phi1 the shorted outputs fell to 215 to 224 mV below vcm. In the clear slot that followed, phi2 ended with 248 mV of differential output and the input buses 268 mV apart, and the next three integrations gave -3.5, -34.1 and 70.9 mV instead of 36.8, -73.8 and 111.2 mV. The input buses sat up to 106 mV below vcm, which was also the input_cm miss of the CI run. A transmission gate now ties the load gates to the shorted mid nodes in phi1, so the loads run as diodes there and the first stage is back at its operating point within every phi1. The same run then read 606.15 mV after both trials (0.0008 LSB), with the worst input-bus common mode at 21 mV and the output common mode at the reads 3.8 mV.
 - **Charge of the load reset.** The load reset's PMOS releases more channel charge onto the load gates than its NMOS, which lifts the output common mode in phi2. Memory runs at fast_hot with the gate at NMOS 0.5/0.3 and PMOS 1/0.3 gave 12.4 mV at the trial reads (8.1 mV at slow_cold), 0.5/0.3 for both 8.0 mV, NMOS 1/0.3 with PMOS 1/0.3 9.9 mV, and NMOS 2/0.3 with PMOS 1/0.3 5.1 mV, which is kept. The CI run of commit a9b9f18, with NMOS 2/0.3, then gave 9.5 mV at slow_cold in the column, where the NMOS's charge wins. Half-size dummies on the load gates, clocked in antiphase, now take back what the gate releases, and memory runs gave 6.0 mV at slow_cold and 6.1 mV at fast_hot with them. Every variant read 0.34 to 0.39 LSB low after the over-range trial at fast_hot. The plates of an idle cell, which a clear only shorts together, sat near 0.5 V in the normal trials and were pulled to 0.1 to 0.3 V by leakage while the over-range trial held the outputs at the rails. In the next trial their off input switches drew charge from the floating input buses in every phi2. Clearing each plate to VCM would remove this, at the cost of a VCM line through the array.
+- **Idle plates cleared to vcm (tried, not adopted).** A 0.5/0.3 NMOS from each top plate to a vcm track, gated by the clear line, with the clear TG between the plates, brings both plates of a cleared capacitor to vcm, and the sequencer then clears every capacitor in a trial's clear slot. Memory runs on the drawn array read 0.012 LSB at fast_hot and 0.014 LSB at ff, 85 C, 1.08 V, against 0.39 and 0.77 LSB without it, with the output common mode at 5.7 and 8.4 mV. The vcm track had to run above the switch row, 0.4 um from the top-plate track, since the gate wires leave no room below it, and the switches-off plate capacitance rose from 15.8 to 17.6 fF at fast_hot. The fixed-code reads came out 6.5 % higher at the same code, so Cx must be resized and the column run at every corner before the change can go in. It is kept on the branch work-vcm.
 - **Trim error at the cap corners (open).** Three sizings of Cx were run through the column at every corner. The first column compared outp alone and ended 12.2 LSB high. With the differential comparator and Cx at 23.4 fF the codes were 3.5 to 6.6 LSB from Cptotal (CI run of commit 6cd2065). With Cx at 18.2 fF and the 380.8 fF MIM every corner landed at code 17, which is 0.60 LSB from Cptotal at typ, 1.99 at slow_cold, 2.01 at slow_hot and 1.07 at fast_hot (CI run of commit a9b9f18). Cx and the Cb LSB are both MIMs, so their ratio holds over the cap corners, while the plates' capacitance is wiring, junctions and channel charge and moves by about 3.5 LSB against the LSB between wcs and bcs. With the half LSB of the search's rounding that fills the 4 LSB window, so no single MIM Cx can meet the row at every corner. A Cx drawn beside the array from the same wiring and switches as a plate would track it.
 - **Planted fault with no operating point.** The fault that joins the two OTA outputs (one output label slipped to outn) stopped failing the gain row in the CI run of commit a9b9f18. At slow_hot the loop bench's full-scale operating point, which needs 600 mV between the joined outputs, has no solution, so ngspice stops and the row gives no value there, which the sign-off does not count as caught. The other three corners fail (25, -34 and 6 dB). The fault stays in and is listed in `signoff/pending`. A second circuit fault swaps the phases of the load reset, which ties the p-half load gate to its mid node in phi2. It moves the small-signal gain little, because the stage then works as a mirror load, but the gain at +-300 mV falls to 63.4 dB at slow_hot.
 - **Output common mode under mismatch (open).** The trim bench prints the output common mode at the trial reads for each mismatch sample, though no row judges it there. In the CI run of commit a9b9f18 the eight samples at typical gave 0.2 to 14.7 mV, against 2.0 mV without mismatch, since the switched-capacitor CMFB passes the mismatch of its replica and of the load reset straight to the outputs (R15). The decision does not see the common mode, and every sample trimmed within 0.7 LSB, but the input buses follow it (up to 20 mV in those samples). A CMFB with an error amplifier would divide it.
@@ -126,6 +127,7 @@ At ff, 85 C and 1.08 V the plates of an idle cell lose 0.13 to 0.16 % of their c
 ## Sequencer flow
 
 - **phi2 left unclocked.** The first SDC bounded phi2 only by a 5 ns set_max_delay to its sampling register, and check_setup in the slack session then reported an input without set_input_delay and an unconstrained endpoint (phi2_q), which the slack script counts as a failure. A zero input delay on clk now gives the port a clock, and the max delay still governs the path, which has 4.7 ns of slack at the slow corner.
+- **phi2 sampled by one register.** The sequencer locks onto phi2 through a single register, phi2_q, whose output feeds logic. In the column bench phi2 rises 115 ns into a slot, 5.6 ns after a rising clock edge and 25.6 ns ahead of the next, and falls 10.6 ns after one, so the register always sees a settled level, and the SDC's 5 ns limit on that path keeps it so. A phase source that is not locked to the clock would need a second register there.
 
 ## Model
 
