@@ -25,7 +25,7 @@ vars=$("${orfs[@]}" -s print-RESULTS_DIR print-REPORTS_DIR print-LOG_DIR \
        print-SLOW_LIB_FILES print-FAST_LIB_FILES)
 var() { sed -n "s/^$1: *//p" <<< "$vars"; }
 
-# one corner in each session
+# one corner in each openroad run
 slack_args=()
 for corner in slow fast; do
   libs=$(var "${corner^^}_LIB_FILES")
