@@ -151,7 +151,7 @@ For the SNR, 200000 frames with a fixed seed look at a dim scene line of 2500 el
 
 ## Sequencer layout
 
-The sequencer goes through the kit's stock ORFS flow for ihp-sg13g2 (`flow/run.sh`) up to the finished, filled layout, with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. The flow's LVS step fails as installed and is not run. In the CI run of 848c525 detailed routing left no violation, the worst setup slack was 4.70 ns at the slow corner and the worst hold slack 0.133 ns at the fast corner. The worst setup path is phi2's 5 ns limit into its sampling register, which the sequencer's clock relation to the phases keeps (phi2 rises 5.6 ns after a clock edge and 25.6 ns ahead of the next).
+The sequencer goes through the kit's stock ORFS flow for ihp-sg13g2 (`flow/run.sh`) up to the finished, filled layout, with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. The flow's LVS step fails as installed and is not run. In the CI run of 848c525 detailed routing left no violation, the worst setup slack was 4.70 ns at the slow corner and the worst hold slack 0.133 ns at the fast corner. The worst setup path is phi2's 5 ns limit into its sampling register, which the clock's relation to the phases needs (phi2 rises 10 ns and falls 5 ns ahead of a rising clock edge).
 
 ## Power
 

@@ -127,7 +127,7 @@ At ff, 85 C and 1.08 V the plates of an idle cell lose 0.13 to 0.16 % of their c
 ## Sequencer flow
 
 - **phi2 left unclocked.** The first SDC bounded phi2 only by a 5 ns set_max_delay to its sampling register, and check_setup in the slack run then reported an input without set_input_delay and an unconstrained endpoint (phi2_q), which the slack script counts as a failure. A zero input delay on clk now gives the port a clock, and the max delay still governs the path, which has 4.7 ns of slack at the slow corner.
-- **phi2 sampled by one register.** The sequencer locks onto phi2 through a single register, phi2_q, whose output feeds logic. In the column bench phi2 rises 115 ns into a slot, 5.6 ns after a rising clock edge and 25.6 ns ahead of the next, and falls 10.6 ns after one, so the register always sees a settled level, and the SDC's 5 ns limit on that path keeps it so. A phase source that is not locked to the clock would need a second register there.
+- **phi2 sampled by one register.** The sequencer locks onto phi2 through a single register, phi2_q, whose output feeds logic. In the column bench the rising clock edges fall at multiples of 31.25 ns, so phi2 rises 10 ns ahead of one (at 125 ns into a slot) and falls 5 ns ahead of another (at 250 ns), and the register sees a settled level as long as phi2 reaches it within 5 ns, which the SDC's limit on that path keeps. A phase source that is not locked to the clock would need a second register there.
 
 ## Model
 
