@@ -72,6 +72,27 @@ def bank(name, vcm, bits, cx, driven):
     return "\n".join(lines) + "\n"
 
 
+# Cx's bank is read in the same sweep as the first bus currents
+CX_CURRENTS = """let i_cx_on = imag(i(vxinn))
+let i_cx_off = imag(i(vyinn))
+echo "i_cx_on = $&i_cx_on"
+echo "i_cx_off = $&i_cx_off"
+"""
+
+
+def bus_sweeps(extra_outp=""):
+    """Control lines of two AC sweeps, one output bus driven in each, that print the input-bus currents."""
+    lines = []
+    for output in ("outp", "outn"):
+        lines += [f"alter v{output} acmag = 1", "ac lin 1 1meg 1meg"]
+        lines += [f"let i_{bus}_{output} = imag(i(v{bus}))" for bus in ("inn", "inp")]
+        if output == "outp" and extra_outp:
+            lines.append(extra_outp.rstrip("\n"))
+        lines += [f'echo "i_{bus}_{output} = $&i_{bus}_{output}"' for bus in ("inn", "inp")]
+        lines.append(f"alter v{output} acmag = 0")
+    return "\n".join(lines) + "\n"
+
+
 def ac_deck(env, vdd):
     vcm = vdd / 2
     cb_off = " ".join(["0 vdd"] * 7)
@@ -90,24 +111,7 @@ vya {plate(env, 8, "ya")} 0 {vcm}
 {bank("x", vcm, cb_off, "vdd 0", ["outp"])}{bank("y", vcm, cb_off, "0 vdd", ["outp"])}\
 .control
 set num_threads=1
-alter voutp acmag = 1
-ac lin 1 1meg 1meg
-let i_inn_outp = imag(i(vinn))
-let i_inp_outp = imag(i(vinp))
-let i_cx_on = imag(i(vxinn))
-let i_cx_off = imag(i(vyinn))
-echo "i_cx_on = $&i_cx_on"
-echo "i_cx_off = $&i_cx_off"
-echo "i_inn_outp = $&i_inn_outp"
-echo "i_inp_outp = $&i_inp_outp"
-alter voutp acmag = 0
-alter voutn acmag = 1
-ac lin 1 1meg 1meg
-let i_inn_outn = imag(i(vinn))
-let i_inp_outn = imag(i(vinp))
-echo "i_inn_outn = $&i_inn_outn"
-echo "i_inp_outn = $&i_inp_outn"
-alter voutn acmag = 0
+{bus_sweeps(extra_outp=CX_CURRENTS)}\
 alter vxa acmag = 1
 alter vya acmag = 1
 ac lin 1 1meg 1meg

@@ -105,19 +105,7 @@ voutp outp 0 {vcm}
 voutn outn 0 {vcm}
 .control
 set num_threads=1
-alter voutp acmag = 1
-ac lin 1 1meg 1meg
-let i_inn_outp = imag(i(vinn))
-let i_inp_outp = imag(i(vinp))
-echo "i_inn_outp = $&i_inn_outp"
-echo "i_inp_outp = $&i_inp_outp"
-alter voutp acmag = 0
-alter voutn acmag = 1
-ac lin 1 1meg 1meg
-let i_inn_outn = imag(i(vinn))
-let i_inp_outn = imag(i(vinp))
-echo "i_inn_outn = $&i_inn_outn"
-echo "i_inp_outn = $&i_inp_outn"
+{column.bus_sweeps()}\
 .endc
 .end
 """
