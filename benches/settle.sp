@@ -72,8 +72,9 @@ xarr vdd 0 inp inn outp outn
 
 * Sampling capacitors, driven by the bench: in slots 4 and 5 their input plates step 0.6 V
 * a side at the start of phi2, with opposite signs on the two sides and in the two slots,
-* which leaves 150 mV a side on cell 3 each time. In phi1 the first stage has no DC feedback and the operating point does not
-* converge, so the run starts from rest and charges cell 3 the way the sampler does.
+* which leaves 150 mV a side on cell 3 each time. In phi1 the first stage has no DC feedback
+* and the operating point does not converge, so the run starts from rest and charges cell 3
+* the way the sampler does.
 xcsp inp csp cap_cmim w=8.11u l=8.11u m=1
 xcsn inn csn cap_cmim w=8.11u l=8.11u m=1
 vcsp csp_source 0 pwl(0n {0.5*vdd} 1000n {0.5*vdd} 1001n {0.5*vdd-0.3} 1115n {0.5*vdd-0.3} 1116n {0.5*vdd+0.3}

@@ -131,6 +131,7 @@ At ff, 85 C and 1.08 V the plates of an idle cell lose 0.13 to 0.16 % of their c
 
 ## Model
 
+- **Integrator run read twice.** The first form of the model bench's integrator run printed each output both by its measure and by an echo, and the bench, which takes a figure only when it is printed once, stopped. The echo lines are gone.
 - **No transfer noise on the drawn array.** The model bench's first run at typical read a transfer term of zero. The bench builds the noise deck from the run's header, its netlist and the deck's body, and the deck probes the plates of cell 0 by their schematic names (xarr.xc0.ya), which the extraction flattens to xarr.xc0_ya, so ngspice took them for new, floating nodes. The bench now renames the array's inner nodes as the column bench's AC run does, and a zero term still stops it.
 - **Noise island not flat at slow_cold.** The model bench runs the noise deck at every corner, and at slow_cold the island read 332.7 fF at 2 MHz and 317.7 fF at 4 MHz, 4.5 % apart, so the deck's flatness check stopped the bench. Sweeps from 0.1 to 20 MHz at the four corners found the island within 0.2 % from 0.1 to 0.6 MHz (287.9 fF at typical, 341.6 fF at slow_cold) and falling above 1 MHz. The deck now reads it at 0.25 and 0.5 MHz, which moves the typical reset term from 488.6 to 488.7 uV.
 - **Model N_eff below the column's (open, three attempts).** The row asks for the model and the column within 0.3 stages. Each attempt changes only where the plates' capacitance to ground comes from, and none fits a term to the column.
