@@ -23,11 +23,11 @@ Figures from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone o
 |---|---|---|---|---|---|
 | Effective stages after trim, column, extracted (stages) | >= 15.2 | 16.23 | 16.10 | 16.31 | 16.41 |
 | Trim code against Cptotal, column, extracted (LSB) | <= 2 | 0.40 | 1.99 | 2.01 (missed) | 1.07 |
-| Largest TDI read error of a moving scene, extracted (% FS) | <= 5 | 0.60 | 1.43 | 0.61 | 0.35 |
+| Largest error of the three reads of the column bench's scene at the code that its trim found, extracted (% FS) | <= 5 | 0.60 | 1.43 | 0.61 | 0.35 |
 | OTA DC gain, transfer configuration, schematic (dB) | >= 66 | 73.1 | 75.0 | 70.2 | 71.1 |
 | OTA gain at +-300 mV differential output, schematic (dB, own row) | >= 66 | 72.5 | 73.7 | 69.8 | 69.8 |
-| Differential loop phase margin, schematic (deg) | >= 55 | 89.0 | 89.7 | 87.9 | 87.6 |
-| CMFB loop phase margin, schematic (deg) | >= 55 | 132.5 | 125.7 | 125.9 | 128.2 |
+| Differential loop phase margin, schematic, loop deck with plain capacitors for the array, sampler and Cb bank (deg) | >= 55 | 89.0 | 89.7 | 87.9 | 87.6 |
+| CMFB loop phase margin, schematic, the same loop deck (deg) | >= 55 | 132.5 | 125.7 | 125.9 | 128.2 |
 | Settling of a 600 mV step to 0.1 %, schematic OTA with the extracted array (ns) | <= 100 | 69.3 | 82.7 | 80.0 | 57.2 |
 | Output common mode at the in-range trial reads, extracted (mV, own row) | <= 7 | 0.9 | 6.3 | 1.1 | 6.0 |
 | Input-bus common mode at phi2 ends, extracted (mV, own row) | <= 30 | 21.4 | 25.1 | 27.8 | 28.8 |
@@ -43,7 +43,7 @@ Figures from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone o
 | Extracted Cptotal inside the Cb range, model bench (LSB) | 13 to 114 | 16.40 | 15.01 | 14.99 | 18.07 |
 | Sequencer, stock ORFS flow: routing violations / worst setup / worst hold slack (ns), slow and fast Liberty, 5 % derate | 0 / >= 0 / >= 0 | 0 / 4.70 / 0.133 | | | |
 
-The trim landed at codes 16, 17, 17 and 17 against Cptotal of 16.4, 15.0, 15.0 and 18.1 LSB (typ, slow_cold, slow_hot, fast_hot), and the eight mismatch samples at codes 16 and 17. Cx and the Cb LSB are both MIMs, while the plates' capacitance to ground is wiring, junctions and channel charge, so the trim error moves by about 3.5 LSB between the cap corners and slow_hot ends 0.01 LSB outside the limit. Once Cb cancels the loss, each access adds CS/(CH + Cg) of the signal, and the 380.8 fF MIM with its plate makes that 100/400, so the reads stay within 1.5 % of their ideal sums. The noise is 707.7 uV at typical with an island of 288 fF. The design notes trace it to the bus node and the switches' kT/C, and with CS = 100 fF it cannot be met by shrinking parasitics.
+The trim landed at codes 16, 17, 17 and 17 against Cptotal of 16.4, 15.0, 15.0 and 18.1 LSB (typ, slow_cold, slow_hot, fast_hot), and the eight mismatch samples at codes 16 and 17. Cx and the Cb LSB are both MIMs, while the plates' capacitance to ground is wiring, junctions and channel charge, so the trim error moves by about 3.5 LSB between the cap corners and slow_hot ends 0.01 LSB outside the limit. The column benches recompute VCMTEST at each corner from that corner's Cx and LSB, which a chip cannot do. With the typical level held at every corner and the phases from kit buffers, the trim fails its row at slow_cold. Once Cb cancels the loss, each access adds CS/(CH + Cg) of the signal, and the 380.8 fF MIM with its plate makes that 100/400, so the three reads of the bench's scene (scene lines 0 and 1 dark, line 2 at 150 mV in all 16 looks) stay within 1.5 % FS of their ideal sums at the codes that the trim found. The noise is 707.7 uV at typical with an island of 288 fF. The design notes trace it to the bus node and the switches' kT/C, and with CS = 100 fF it cannot be met by shrinking parasitics.
 
 The model agrees with the column within 0.11 stages at slow_hot and fast_hot and misses by 0.40 at typ. At slow_cold its 19.5 stages are not a prediction: the integrator run that gives the model its plate capacitances has its own bus-reset switches, of L = 0.13 um, which barely conduct at VCM there, so its first access comes out short and the bench reads that as plate charge (see Model).
 
@@ -116,9 +116,9 @@ The model meets the specification's agreement within 0.3 stages at slow_hot and 
 | vinp, vinn | in | pixel, common mode 0.4 to 0.8 V, up to 150 mV differential |
 | ibias | in | 10 uA into the column |
 | clk | in | 32 MHz, eight cycles a slot, logic level; it reaches only the sequencer |
-| phi1, phi1e, phi2 | in | non-overlapping phases |
+| phi1, phi1e, phi2 | in | non-overlapping phases, which the column benches drive with 0.5 ns edges through 100 Ohm |
 | rst_n, test, load, code_in[6:0] | in | reset, test mode, direct code load |
-| vcmtest | in | comparison level for the trim, about 304 mV above vcm (see above) |
+| vcmtest | in | comparison level for the trim, one fixed level, 304.3 mV above vcm (see above) |
 | outp, outn | out | integrator outputs |
 | vcm | out | VDD/2, sense only |
 | code[6:0], done | out | Cb code, end of search |

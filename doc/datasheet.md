@@ -27,11 +27,11 @@ The hold array is drawn in Magic and is 0.041 mm2 with its dummies. Each of its 
 | vinp, vinn | in | pixel signal, common mode 0.4 to 0.8 V, up to 150 mV differential (the benches drive it through 2 kOhm) |
 | ibias | in | 10 uA into the column |
 | clk | in | 32 MHz, eight cycles a slot, logic level, used by the sequencer only |
-| phi1, phi1e, phi2 | in | non-overlapping phases, timing below |
+| phi1, phi1e, phi2 | in | non-overlapping phases, timing below, which the column benches drive with 0.5 ns edges through 100 Ohm |
 | rst_n | in | reset, active low |
 | test | in | test mode, runs the Cb search |
 | load, code_in[6:0] | in | direct load of the Cb code |
-| vcmtest | in | comparison level of the search, about 304 mV above vcm |
+| vcmtest | in | comparison level of the search, one fixed level, 304.3 mV above vcm (see Trim) |
 | outp, outn | out | integrator outputs, read at the end of phi2 in the read slot |
 | vcm | out | VDD/2, sense only |
 | code[6:0], done | out | Cb code in use, end of a search |
@@ -75,6 +75,8 @@ Column bench, CI run of commit 848c525, extracted hold array (Cptotal, Cx and LS
 | slow_hot | 17.43 | 1.163 | 14.99 | 19.96 | 303.3 | 17 | 2.01 |
 | fast_hot | 17.50 | 0.968 | 18.07 | 16.43 | 305.3 | 17 | 1.07 |
 
+The column benches recompute the level at each corner from that corner's Cx and LSB, which a chip cannot do. With the typical level held at every corner and the phases from kit buffers, the trim fails its row at slow_cold.
+
 The eight fixed-seed mismatch samples of the trim bench at typ landed at codes 16 and 17, from 0.33 to 0.71 LSB from their Cptotal of 16.29 to 16.62 LSB.
 
 ![trim reads at typ](trim_typ.png)
@@ -101,11 +103,11 @@ Limits are the specification's, or the project's own where marked.
 | Effective stages after trim (stages) | extracted | >= 15.2 | 16.23 | 16.10 | 16.31 | 16.41 |
 | Trim code against Cptotal (LSB) | extracted | <= 2 | 0.40 | 1.99 | 2.01, missed | 1.07 |
 | Trim code against Cptotal, 8 mismatch samples (LSB) | extracted | <= 2 | 0.33 to 0.71 | | | |
-| Largest read error of a moving scene (% FS) | extracted | <= 5 | 0.60 | 1.43 | 0.61 | 0.35 |
+| Largest error of the three reads of the bench's scene at the code that its trim found (% FS) | extracted | <= 5 | 0.60 | 1.43 | 0.61 | 0.35 |
 | OTA DC gain, transfer configuration (dB) | schematic | >= 66 | 73.1 | 75.0 | 70.2 | 71.1 |
 | OTA gain at +-300 mV differential output (dB, own row) | schematic | >= 66 | 72.5 | 73.7 | 69.8 | 69.8 |
-| Differential loop phase margin (deg) | schematic | >= 55 | 89.0 | 89.7 | 87.9 | 87.6 |
-| Common-mode loop phase margin (deg) | schematic | >= 55 | 132.5 | 125.7 | 125.9 | 128.2 |
+| Differential loop phase margin, loop deck with plain capacitors for the array, sampler and Cb bank (deg) | schematic | >= 55 | 89.0 | 89.7 | 87.9 | 87.6 |
+| Common-mode loop phase margin, the same loop deck (deg) | schematic | >= 55 | 132.5 | 125.7 | 125.9 | 128.2 |
 | Settling of a 600 mV step to 0.1 % (ns) | extracted | <= 100 | 69.3 | 82.7 | 80.0 | 57.2 |
 | Output common mode at the in-range trial reads (mV, own row) | extracted | <= 7 | 0.9 | 6.3 | 1.1 | 6.0 |
 | Input-bus common mode at the phi2 ends (mV, own row) | extracted | <= 30 | 21.4 | 25.1 | 27.8 | 28.8 |
@@ -120,7 +122,7 @@ Limits are the specification's, or the project's own where marked.
 | Extracted Cptotal inside the Cb range (LSB) | model | 13 to 114 | 16.40 | 15.01 | 14.99 | 18.07 |
 | Routing violations, worst setup and hold slack of the sequencer (ns) | flow | 0, >= 0, >= 0 | 0, 4.70, 0.133 | | | |
 
-An empty cell is a corner at which the row is not run. The specification sets noise and power at typ only. The mismatch samples run at typ, and CI runs the trial-memory bench at typ only, since a run takes 15 to 18 minutes. The logic bench runs in Icarus and the flow at the standard cells' own slow and fast corners, where no analog corner applies. The hold array's own configuration checks DRC, LVS and its Cptotal at typ, slow_cold and fast_hot.
+The column bench reads three scene lines, lines 0 and 1 dark and line 2 at 150 mV in all 16 looks. An empty cell is a corner at which the row is not run. The specification sets noise and power at typ only. The mismatch samples run at typ, and CI runs the trial-memory bench at typ only, since a run takes 15 to 18 minutes. The logic bench runs in Icarus and the flow at the standard cells' own slow and fast corners, where no analog corner applies. The hold array's own configuration checks DRC, LVS and its Cptotal at typ, slow_cold and fast_hot.
 
 ![effective stages and trim error against corner](corners.png)
 
@@ -128,7 +130,7 @@ The plot shows the two trimmed rows of the table at each corner with their limit
 
 ### Unmet rows
 
-- Trim error at slow_hot, 2.01 LSB against 2 LSB (code 17 against 14.99 LSB). Cx and the Cb LSB are both MIMs, so their ratio holds over the cap corners, while the plates' capacitance to ground is wiring, junctions and channel charge and moves by about 3.5 LSB between wcs and bcs. With the half LSB of the search's rounding that fills the 4 LSB window, so no single MIM Cx can meet the row at every corner. Three sizings of Cx have been run. A Cx drawn beside the array from the same wiring and switches as a plate would track it.
+- Trim error at slow_hot, 2.01 LSB against 2 LSB (code 17 against 14.99 LSB). Cx and the Cb LSB are both MIMs, so their ratio holds over the cap corners, while the plates' capacitance to ground is wiring, junctions and channel charge and moves by about 3.5 LSB between wcs and bcs. With the half LSB of the search's rounding that fills the 4 LSB window, so no single MIM Cx can meet the row at every corner. Three sizings of Cx have been run. A Cx drawn beside the array from the same wiring and switches as a plate would track it. The row also fails at slow_cold with VCMTEST held at its typical level and the phases from kit buffers.
 - Noise at typ, 707.7 uV against 500 uV, after three attempts on the bus node. With CS = 100 fF the reset term of CS and the OTA pair alone and the kT/C of the phi2 switches come to about 500 uV, so the row cannot be met by shrinking parasitics (see Noise).
 - Model against transistors, 0.40 stages at typ against 0.3, after three attempts at the plates' capacitance to ground (see Model against transistors). The 3.42 at slow_cold is a fault of the model bench's integrator run there, not of the column.
 
