@@ -49,7 +49,7 @@ The model agrees with the column within 0.11 stages at slow_hot and fast_hot and
 
 From the AC run of the extracted array at typical, Cptotal is 17.5 fF (16.4 LSB of 1.066 fF), each plate has 15.8 fF to the rest with its switches off, and Cx is 18.2 fF. The trim's VCMTEST is then 304.3 mV above vcm.
 
-The column runs one ngspice thread. In that CI run a column run's transient (trim and 18-line scene, 490 slots) took 70 to 81 minutes, followed by about 5 minutes of the model's block runs, a trim sample 27 to 32 minutes, the memory run 20 minutes, the model bench about 5 minutes a corner and the power run 7 minutes. The commits after 848c525 change only this README, the datasheet and the pending list's text.
+The column runs one ngspice thread. In that CI run a column run's transient (trim and 18-line scene, 490 slots) took 70 to 81 minutes, followed by about 5 minutes of the model's block runs, a trim sample 27 to 32 minutes, the memory run 20 minutes, the model bench about 5 minutes a corner and the power run 7 minutes. The commits after 848c525 move the model bench's two bus-current sweeps into one helper (d79aff6, which leaves the column's AC deck unchanged), bring the copy of the locked limits up to date and otherwise change text. A `.ci/run` of commit c22fac0 on a clean clone, started on 2026-12-21, gave the same figure in every row of the table above to the digits shown and ended SIGNOFF OPEN with exit 0, but took 134 minutes on 8 cores, past CI's limit: every long bench ran slower than in the run of 848c525 (column transients 81 to 96 minutes against 70 to 81, trim samples 33 to 36 against 27 to 32, the memory run 25 minutes against 20 and the power run 11 against 7).
 
 Outside CI, the memory bench ran at slow_cold (0.007 LSB, output common mode 6.0 mV, commit dd7234a, whose circuit is that of b53c18f and of 848c525), at slow_hot (0.003 LSB, 0.4 mV, commit 54bdd39) and at fast_hot (0.39 LSB, missed, and 6.1 mV, commit dd7234a). At fast_hot the idle plates, which a clear only shorts together, leak toward the rails during the over-range trial and then leak from the input buses in the next one. `make crossed` ran every block's short bench at the four crossings (design notes).
 
