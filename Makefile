@@ -4,8 +4,8 @@ BLOCKS := ota bias sampler hold_cell cb_bank comparator driver
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/hold_array.spice
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist rtl layout clean
-all: netlist rtl layout
+.PHONY: all netlist rtl layout extracted clean
+all: netlist rtl layout extracted
 
 netlist: $(NETLISTS)
 
@@ -29,6 +29,14 @@ build/layout/hold_array.mag: layout/hold_array.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/hold_array.tcl $$PWD < /dev/null > magic.log 2>&1
 	@grep -q "Writing 'hold_array'" build/layout/magic.log || { echo "magic wrote no hold_array"; exit 1; }
+
+# the array's netlist for the column's runs: Magic's extraction, as signoff writes it, with each
+# transistor's identical fingers written once with m= (layout/merge_fingers.py says why)
+extracted: build/extracted/hold_array_merged.spice
+
+build/extracted/hold_array_merged.spice: build/layout/hold_array.mag layout/merge_fingers.py build/netlist/hold_array.spice
+	signoff extract signoff/hold_array.toml hold_array
+	python3 layout/merge_fingers.py build/extracted/hold_array.spice $@
 
 rtl: build/rtl/tdi_ctrl.vvp
 

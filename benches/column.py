@@ -12,6 +12,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -197,10 +198,13 @@ def guard_points():
         read = timeline.trial_read_slot(bit)
         slots |= {read - timeline.TRIAL_SLOTS + 1, read - 1, read, read + 1}
     edges = sorted({slot * per_slot + edge for slot in slots for edge in range(per_slot)})
-    points = [(0.0, 0.0)]
+    # The source steps between two levels at each edge, so that every corner of its PWL is one of
+    # the two breakpoints; each breakpoint costs about a dozen time points.
+    points, level = [(0.0, 0.0)], 0.0
     for edge in edges:
         at = edge * timeline.CLOCK / 2
-        points += [(at + 0.3e-9, 0.0), (at + 0.5e-9, 1e-3), (at + 0.7e-9, 0.0)]
+        points += [(at + 0.3e-9, level), (at + 0.5e-9, 1e-3 - level)]
+        level = 1e-3 - level
     return " ".join(f"{time:.12g} {value:g}" for time, value in points)
 
 
@@ -279,6 +283,8 @@ evcm vcm_copy 0 vcm 0 1
 vstep vcmtest_src vcm_copy {level:.6f}
 rvcmtest vcmtest_src vcmtest 1k
 
+* KLU gives the same outputs as the default solver, faster; it is used for transients only
+.options klu
 .control
 save {names} i(vsup)
 tran 5n {stop:.12g} 0 20n uic
@@ -390,6 +396,11 @@ def main():
     if mode == "memory":
         code = min(max(round(figures["neutral_code"]), 0), 125)
         codes = [code + 1, code, 127, code]
+    if mode == "column":
+        # The model's block runs need the AC figures, not the trim code, so they go beside the
+        # transient, one ngspice run at a time on a second core; the column takes them at its end.
+        model = model_bench()
+        blocks = ThreadPoolExecutor(max_workers=1).submit(model.block_figures, env, folder / "model", dict(figures))
     vdd, traces, seconds = run_column(env, mode, folder, level, codes)
     figures["run_minutes"] = seconds / 60
     if mode == "power":
@@ -409,7 +420,7 @@ def main():
         print(f"{name} = {value:.6g}", flush=True)
     # the model last, so that a failed block run still leaves the column's figures in the log
     if mode == "column":
-        for name, value in model_bench().column_figures(env, folder, figures).items():
+        for name, value in model.column_figures(figures, blocks).items():
             print(f"{name} = {value:.6g}")
 
 

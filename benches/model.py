@@ -195,10 +195,11 @@ def column_model(figures, blocks):
     return {"neff_model": model["neff"], "neff_gap": neff_gap(figures["neff"], model["neff"])}
 
 
-def column_figures(env, folder, figures):
-    """For the column bench: the model's block runs at its corner, in a folder of their own."""
+def column_figures(figures, blocks):
+    """For the column bench: the model at its trim code, from the block runs at its corner that it
+    started beside its transient (a future of block_figures)."""
     try:
-        return column_model(figures, block_figures(env, folder / "model", figures))
+        return column_model(figures, blocks.result())
     except (BenchError, ParameterError, measure.MeasureError, ValueError) as error:
         sys.exit(f"column bench: model: {error}")
 

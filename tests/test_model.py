@@ -286,6 +286,22 @@ def test_column_model_on_the_typical_bus_run():
     assert result["neff_gap"] == pytest.approx(16.2276 - result["neff_model"], rel=1e-9)
 
 
+def test_column_figures_take_the_block_runs_from_their_future_and_fail_with_them():
+    from concurrent.futures import Future
+    figures = bench.column.bus_values(CASES / "bus_ac_typ.log") | {"trim_code": 16, "neff": 16.2276}
+    done = Future()
+    done.set_result(TYP_BLOCKS)
+    assert bench.column_figures(figures, done) == bench.column_model(figures, TYP_BLOCKS)
+    failed = Future()
+    failed.set_exception(SystemExit("ngspice failed on retention.sp (exit 1): []"))
+    with pytest.raises(SystemExit, match="retention.sp"):
+        bench.column_figures(figures, failed)
+    garbled = Future()
+    garbled.set_exception(bench.BenchError("the run printed v_read 0 times, not once"))
+    with pytest.raises(SystemExit, match="column bench: model: the run printed v_read"):
+        bench.column_figures(figures, garbled)
+
+
 def test_bus_run_without_the_bank_fails():
     with pytest.raises(SystemExit, match="i_cb127"):
         bench.column.bus_values(CASES / "bus_ac_no_bank.log")
