@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Column bench: bus capacitances from an AC run, then the trim and a moving scene on the whole column.
 
-Usage: column.py [column|trim|memory|power]. Runs under signoff's command bench, which sets SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, and prints figures as `name = number`.
+Usage: column.py [column|trim|memory|power ...], the runs one after another. Runs under signoff's
+command bench, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, and prints
+figures as `name = number`.
 """
 
 import importlib.util
@@ -289,7 +290,7 @@ rvcmtest vcmtest_src vcmtest 1k
 save {names} i(vsup)
 tran 5n {stop:.12g} 0 20n uic
 {average}linearize
-wrdata column.txt {names} i(vsup)
+wrdata {mode}.txt {names} i(vsup)
 .endc
 .end
 """
@@ -301,7 +302,7 @@ def run_column(env, mode, folder, level, codes=None):
     deck = folder / f"{mode}.sp"
     deck.write_text(column_deck(env, vdd, mode, level, codes))
     seconds = run_ngspice(deck, folder / f"{mode}.log")
-    traces = measure.read_table(folder / "column.txt", saved(mode) + ["i(vsup)"])
+    traces = measure.read_table(folder / f"{mode}.txt", saved(mode) + ["i(vsup)"])
     return vdd, traces, seconds
 
 
@@ -384,12 +385,8 @@ def model_bench():
     return bench
 
 
-def main():
-    mode = sys.argv[1] if len(sys.argv) > 1 else "column"
-    if mode not in ("column", "trim", "memory", "power"):
-        sys.exit(f"column bench: unknown mode {mode}")
-    env = environment()
-    folder = Path(env["dir"])
+def run_mode(env, folder, mode):
+    """One transient of the column and its figures, printed as they come."""
     figures = {} if mode == "power" else bus_figures(env, float(env["vdd"]), folder)
     level = figures.get("vcmtest_mv", 0) / 1000
     codes = None
@@ -402,7 +399,7 @@ def main():
         model = model_bench()
         blocks = ThreadPoolExecutor(max_workers=1).submit(model.block_figures, env, folder / "model", dict(figures))
     vdd, traces, seconds = run_column(env, mode, folder, level, codes)
-    figures["run_minutes"] = seconds / 60
+    figures[f"{mode}_run_minutes"] = seconds / 60
     if mode == "power":
         figures["power_mw"] = supply_mw(folder / "power.log", vdd)
     elif mode == "memory":
@@ -422,6 +419,16 @@ def main():
     if mode == "column":
         for name, value in model.column_figures(figures, blocks).items():
             print(f"{name} = {value:.6g}")
+
+
+def main():
+    modes = sys.argv[1:] or ["column"]
+    unknown = [mode for mode in modes if mode not in ("column", "trim", "memory", "power")]
+    if unknown or len(set(modes)) != len(modes):
+        sys.exit(f"column bench: modes must be distinct ones of column, trim, memory and power, not {' '.join(modes)}")
+    env = environment()
+    for mode in modes:
+        run_mode(env, Path(env["dir"]), mode)
 
 
 if __name__ == "__main__":

@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
-"""The drawn array's netlist for simulation: Magic's extraction with the fingers of each transistor
-written as one line with m=.
+"""Magic's extraction of the hold array with identical parallel fingers written once with m=.
 
 Usage: merge_fingers.py EXTRACTED OUT
-
-Magic writes every finger as a device of its own (476 transistors in the array against the
-schematic's 272), and ngspice evaluates each one. Fingers with the same model, gate, bulk, width,
-length and junctions, whose drain and source join the same two nets in either order, are the same
-device n times over, which one line with m=n gives exactly: ngspice evaluates it once and scales
-its currents and charges. The kit's mismatch model takes the threshold spread of such a line over
-its total area (it divides by sqrt(m l w)), so the copies carry the whole transistor's spread in one
-draw, as a single device of that area does.
-
-One device of the total width with ng fingers is not the same: the model then splits each junction
-between gate edge and field edge by finger, and an over-range trial of the column grew 1.6 % apart
-from Magic's netlist after eleven accesses. Capacitors and MIMs pass unchanged.
 """
 
 import re
@@ -74,6 +61,12 @@ def transistor(line):
 def merge(text):
     """The netlist with identical parallel fingers written once with m=, and the number of
     transistors before and after."""
+    # Magic writes every finger as a device (476 in the array against 272 in the schematic), and
+    # ngspice evaluates each one. Fingers on the same nets with the same sizes and junctions are one
+    # line with m=, evaluated once; the kit's mismatch model still draws the threshold spread over
+    # the total area (it divides by sqrt(m l w)). We don't write one device with ng fingers instead:
+    # the model then splits the junctions by finger itself, and an over-range trial grew 1.6 % apart
+    # from Magic's netlist within eleven accesses.
     out, groups = [], {}
     for line in lines_of(text):
         device = transistor(line)

@@ -61,7 +61,7 @@ The 17 hold cells are drawn by one Magic script, `layout/hold_array.tcl`, with t
 
 ![two hold cells](doc/hold_cell_layout.png)
 
-`signoff/hold_array.toml` checks the array alone: DRC with the kit's KLayout deck, LVS against `spice/hold_array.spice` and the hold cell, and the array's Cptotal from the extracted netlist (17.5 fF at typical in the CI run of commit b53c18f). A planted slip in the script, the nMOS of a swapped-access output switch drawn onto the wrong plate, must fail LVS. The column configuration takes the extracted array in every run.
+`signoff/hold_array.toml` checks the array alone: DRC with the kit's KLayout deck, LVS against `spice/hold_array.spice` and the hold cell, and the array's Cptotal from the extracted netlist (17.5 fF at typical in the CI run of commit b53c18f). A planted slip in the script, the nMOS of a swapped-access output switch drawn onto the wrong plate, must fail LVS. The column configuration takes the extracted array in every run, as `layout/merge_fingers.py` rewrites Magic's netlist (`make extracted`): the identical fingers of each transistor become one line with m=, which ngspice evaluates once, so the array's 476 fingers are 272 devices, as in the schematic.
 
 ## Operation
 
@@ -130,11 +130,11 @@ The model meets the specification's agreement within 0.3 stages at slow_hot and 
 |---|---|
 | xschem/ | leaf cells: ota, bias, sampler, hold_cell, cb_bank, comparator, driver (one driver a control line) |
 | spice/hold_array.spice | 17 hold cells on the buses (the schematic that the drawn array is checked against) |
-| layout/ | the Magic script that draws the hold array, and the script of its pictures |
+| layout/ | the Magic script that draws the hold array, the script that merges the fingers of its extracted netlist, and the script of its pictures |
 | spice/tdi_column.spice | column top, with the sequencer through d_cosim |
 | rtl/tdi_ctrl.sv | sequencer and trim search |
 | flow/ | the stock ORFS flow of the sequencer on ihp-sg13g2 (configuration, SDC, run script, slack and violation readers) |
-| benches/ | column, trim, memory and power (column.py), the model bench (model.py), loop, settle, noise, comparator and array decks, measurement code, crossed corners, the datasheet's plots |
+| benches/ | column, trim, memory and power (column.py), the model bench (model.py), loop, settle, noise, comparator, array and Cb-bit decks, measurement code, crossed corners, the datasheet's plots |
 | model/ | Python model of errors and noise: charge recursion, effective stages, SNR over frames, parameter file |
 | signoff/ | sign-off configurations of the column and of the drawn array, locked limits, open items |
 | doc/ | datasheet with its plots, design review and design notes |
@@ -159,4 +159,4 @@ The test command, which CI runs:
 
     make test
 
-It builds the netlists, the sequencer and the hold-array layout from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, xschem, Icarus Verilog and Magic. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+It builds the netlists, the sequencer, the hold-array layout and its merged netlist from source, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, xschem, Icarus Verilog and Magic. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
