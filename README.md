@@ -17,39 +17,40 @@ Two measures cancel the charge that the long capacitor buses take. Every access 
 
 ## Results
 
-Figures from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone of commit 848c525, started on 2026-12-20, which ended SIGNOFF OPEN (every miss listed) after 114 minutes on 8 cores, close to CI's limit of 120; `hold_array` ended SIGNOFF PASS. The column and its benches run on the extracted hold array (`extracted`). The OTA, bias, sampler, Cb bank, comparator and drivers are schematics, so the loop and noise figures are `schematic` with the extracted array where the bench uses it. Rows marked model come from the Python model with its parameters from block runs at the same corner. Every miss stands in `signoff/pending` with its reason.
+Figures from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone of commit b2ddde8, started on 2026-12-21, which ended SIGNOFF OPEN (every miss listed) after 83 minutes on 8 cores; `hold_array` ended SIGNOFF PASS. The column and its benches run on the extracted hold array (`extracted`). The OTA, bias, sampler, Cb bank, comparator and drivers are schematics, so the loop and noise figures are `schematic` with the extracted array where the bench uses it. Rows marked model come from the Python model with its parameters from block runs at the same corner. Every miss stands in `signoff/pending` with its reason.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Effective stages after trim, column, extracted (stages) | >= 15.2 | 16.23 | 16.10 | 16.31 | 16.41 |
+| Effective stages after trim, column, extracted (stages) | >= 15.2 | 16.24 | 16.11 | 16.31 | 16.41 |
 | Trim code against Cptotal, column, extracted (LSB) | <= 2 | 0.40 | 1.99 | 2.01 (missed) | 1.07 |
-| Largest error of the three reads of the column bench's scene at the code that its trim found, extracted (% FS) | <= 5 | 0.60 | 1.43 | 0.61 | 0.35 |
+| Largest error of the three reads of the column bench's scene at the code that its trim found, extracted (% FS) | <= 5 | 0.54 | 1.43 | 0.65 | 0.35 |
 | OTA DC gain, transfer configuration, schematic (dB) | >= 66 | 73.1 | 75.0 | 70.2 | 71.1 |
 | OTA gain at +-300 mV differential output, schematic (dB, own row) | >= 66 | 72.5 | 73.7 | 69.8 | 69.8 |
 | Differential loop phase margin, schematic, loop deck with plain capacitors for the array, sampler and Cb bank (deg) | >= 55 | 89.0 | 89.7 | 87.9 | 87.6 |
 | CMFB loop phase margin, schematic, the same loop deck (deg) | >= 55 | 132.5 | 125.7 | 125.9 | 128.2 |
 | Settling of a 600 mV step to 0.1 %, schematic OTA with the extracted array (ns) | <= 100 | 69.3 | 82.7 | 80.0 | 57.2 |
-| Output common mode at the in-range trial reads, extracted (mV, own row) | <= 7 | 0.9 | 6.3 | 1.1 | 6.0 |
-| Input-bus common mode at phi2 ends, extracted (mV, own row) | <= 30 | 21.4 | 25.1 | 27.8 | 28.8 |
+| Output common mode at the in-range trial reads, extracted (mV, own row) | <= 7 | 0.9 | 6.2 | 1.1 | 6.0 |
+| Input-bus common mode at phi2 ends, extracted (mV, own row) | <= 30 | 21.4 | 25.2 | 27.8 | 28.7 |
 | Column power, two lines of TDI, extracted (mW) | <= 0.6 | 0.396 | | | |
-| Input-referred noise per integration, from .noise, extracted array (uV) | <= 500 | 707.7 (missed) | | | |
-| Trim code against Cptotal, 8 mismatch samples at typ, extracted (LSB) | <= 2 | 0.33 to 0.71 (8 samples) | | | |
-| Trial memory, read after an over-range trial, extracted (LSB, own row) | <= 0.25 | 0.0002 | | | |
+| Input-referred noise per integration, from .noise, extracted array (uV) | <= 500 | 707.9 (missed) | | | |
+| Trim code against Cptotal, 8 mismatch samples at typ, extracted (LSB) | <= 2 | 0.38 to 0.61 (8 samples) | | | |
+| Trial memory, read after an over-range trial, extracted (LSB, own row) | <= 0.25 | 0.0007 | | | |
+| Largest departure of a Cb bit from its binary share of the bank, schematic (LSB, own row) | <= 0.5 | 0.034 | 0.032 | 0.032 | 0.036 |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
-| Model against the column on effective stages (stages) | <= 0.3 | 0.40 (missed) | 3.42 (missed) | 0.11 | 0.11 |
-| Effective stages on the model at the column's trim code (stages, printed) | | 15.82 | 19.53 | 16.20 | 16.52 |
+| Model against the column on effective stages (stages) | <= 0.3 | 0.36 (missed) | 3.42 (missed) | 0.11 | 0.14 |
+| Effective stages on the model at the column's trim code (stages, printed) | | 15.87 | 19.53 | 16.21 | 16.55 |
 | SNR improvement at 16 stages, model (dB) | >= 11.6 | 11.93 | 11.95 | 11.92 | 11.92 |
-| Effective stages after trim on the model (stages, stretch) | >= 15.6 | 15.82 | 18.64 | 15.50 (missed) | 16.90 |
+| Effective stages after trim on the model (stages, stretch) | >= 15.6 | 15.87 | 18.64 | 15.51 (missed) | 16.93 |
 | Extracted Cptotal inside the Cb range, model bench (LSB) | 13 to 114 | 16.40 | 15.01 | 14.99 | 18.07 |
 | Sequencer, stock ORFS flow: routing violations / worst setup / worst hold slack (ns), slow and fast Liberty, 5 % derate | 0 / >= 0 / >= 0 | 0 / 4.70 / 0.133 | | | |
 
-The trim landed at codes 16, 17, 17 and 17 against Cptotal of 16.4, 15.0, 15.0 and 18.1 LSB (typ, slow_cold, slow_hot, fast_hot), and the eight mismatch samples at codes 16 and 17. Cx and the Cb LSB are both MIMs, while the plates' capacitance to ground is wiring, junctions and channel charge, so the trim error moves by about 3.5 LSB between the cap corners and slow_hot ends 0.01 LSB outside the limit. The column benches recompute VCMTEST at each corner from that corner's Cx and LSB, which a chip cannot do. With the typical level held at every corner and the phases from kit buffers, the trim fails its row at slow_cold. Once Cb cancels the loss, each access adds CS/(CH + Cg) of the signal, and the 380.8 fF MIM with its plate makes that 100/400, so the three reads of the bench's scene (scene lines 0 and 1 dark, line 2 at 150 mV in all 16 looks) stay within 1.5 % FS of their ideal sums at the codes that the trim found. The noise is 707.7 uV at typical with an island of 288 fF. The design notes trace it to the bus node and the switches' kT/C, and with CS = 100 fF it cannot be met by shrinking parasitics.
+The trim landed at codes 16, 17, 17 and 17 against Cptotal of 16.4, 15.0, 15.0 and 18.1 LSB (typ, slow_cold, slow_hot, fast_hot), and the eight mismatch samples at codes 16 and 17. Cx and the Cb LSB are both MIMs, while the plates' capacitance to ground is wiring, junctions and channel charge, so the trim error moves by about 3.5 LSB between the cap corners and slow_hot ends 0.01 LSB outside the limit. The column benches recompute VCMTEST at each corner from that corner's Cx and LSB, which a chip cannot do. With the typical level held at every corner and the phases from kit buffers, the trim fails its row at slow_cold. Once Cb cancels the loss, each access adds CS/(CH + Cg) of the signal, and the 380.8 fF MIM with its plate makes that 100/400, so the three reads of the bench's scene (scene lines 0 and 1 dark, line 2 at 150 mV in all 16 looks) stay within 1.5 % FS of their ideal sums at the codes that the trim found. The noise is 707.9 uV at typical with an island of 288.5 fF. The design notes trace it to the bus node and the switches' kT/C, and with CS = 100 fF it cannot be met by shrinking parasitics.
 
-The model agrees with the column within 0.11 stages at slow_hot and fast_hot and misses by 0.40 at typ. At slow_cold its 19.5 stages are not a prediction: the integrator run that gives the model its plate capacitances has its own bus-reset switches, of L = 0.13 um, which barely conduct at VCM there, so its first access comes out short and the bench reads that as plate charge (see Model).
+The model agrees with the column within 0.11 and 0.14 stages at slow_hot and fast_hot and misses by 0.36 at typ. At slow_cold its 19.5 stages are not a prediction: the integrator run that gives the model its plate capacitances has its own bus-reset switches, of L = 0.13 um, which barely conduct at VCM there, so its first access comes out short and the bench reads that as plate charge (see Model).
 
 From the AC run of the extracted array at typical, Cptotal is 17.5 fF (16.4 LSB of 1.066 fF), each plate has 15.8 fF to the rest with its switches off, and Cx is 18.2 fF. The trim's VCMTEST is then 304.3 mV above vcm.
 
-The column runs one ngspice thread. In that CI run a column run's transient (trim and 18-line scene, 490 slots) took 70 to 81 minutes, followed by about 5 minutes of the model's block runs, a trim sample 27 to 32 minutes, the memory run 20 minutes, the model bench about 5 minutes a corner and the power run 7 minutes. The commits after 848c525 move the model bench's two bus-current sweeps into one helper (d79aff6, which leaves the column's AC deck unchanged), bring the copy of the locked limits up to date and otherwise change text. A `.ci/run` of commit c22fac0 on a clean clone, started on 2026-12-21, gave the same figure in every row of the table above to the digits shown and ended SIGNOFF OPEN with exit 0, but took 134 minutes on 8 cores, past CI's limit: every long bench ran slower than in the run of 848c525 (column transients 81 to 96 minutes against 70 to 81, trim samples 33 to 36 against 27 to 32, the memory run 25 minutes against 20 and the power run 11 against 7).
+The column runs one ngspice thread a run. In that CI run a column run's transient (trim and 18-line scene, 456 slots) took 61 to 70 minutes, with the model's block runs beside it on a second core, a trim sample 23 to 27 minutes, the power and memory runs 7 and 16 minutes one after the other in the power bench's job, and the model bench about 4 minutes a corner. The rows took 81 minutes and the planted faults 2, since the Cb-bank slip is caught by the AC bench of the bank's bit weights (`benches/cb_bits.sp`, about 30 s a corner). The array runs as Magic's netlist with each transistor's identical fingers written once with m=, and the column transients use KLU. Against the CI run of 848c525, with every finger a device, that moves the reads' errors by up to 0.07 % FS and the model's N_eff by up to 0.05 stages, and leaves the trim code at every corner as it was; the mismatch samples draw afresh, since the array has fewer devices to draw for (design notes). The CI run of c22fac0, with every finger a device and the bank slip caught on the model bench, took 134 minutes, past CI's limit.
 
 Outside CI, the memory bench ran at slow_cold (0.007 LSB, output common mode 6.0 mV, commit dd7234a, whose circuit is that of b53c18f and of 848c525), at slow_hot (0.003 LSB, 0.4 mV, commit 54bdd39) and at fast_hot (0.39 LSB, missed, and 6.1 mV, commit dd7234a). At fast_hot the idle plates, which a clear only shorts together, leak toward the rails during the over-range trial and then leak from the input buses in the next one. `make crossed` ran every block's short bench at the four crossings (design notes).
 
@@ -91,22 +92,22 @@ For the SNR, 200000 frames (fixed seed) look at a dim line of a push-broom scene
 
 `benches/model.py` runs the blocks at the corner: the array's AC run of the column bench (Cptotal, the Cb LSB, Cx), an AC run with one cell accessed (CH), the loop deck (OTA gain), the noise deck with its island, and the integrator's own run of two accesses and a read (the settle bench's deck at half its swing). That last run gives what each plate brings back at a swap, its effective capacitance to ground, which is larger than the plate's switches-off capacitance because the output switch leaves part of its channel charge on the plate. The bench writes `model_parameters.txt` into its run folder, takes the code nearest Cptotal, which is where the trim search aims, and runs the model from that file. The column bench runs the same model at its own trim code and prints neff_model and neff_gap.
 
-| figure (model, CI run of 848c525) | typ | slow_cold | slow_hot | fast_hot |
+| figure (model, CI run of b2ddde8) | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Cptotal (LSB), limits 13 to 114 | 16.40 | 15.01 | 14.99 | 18.07 |
 | Cb code nearest Cptotal | 16 | 15 | 15 | 18 |
-| Plate capacitance to ground, top / bottom, from the integrator run (fF) | 17.8 / 18.5 | 29.3 / 26.7 | 18.1 / 18.7 | 18.4 / 19.4 |
-| N_eff at that code (stages), stretch 15.6 | 15.82 | 18.64 | 15.50 | 16.90 |
-| N_eff at the column's trim code (stages) | 15.82 | 19.53 | 16.20 | 16.52 |
-| Column's N_eff (stages, transistors) | 16.23 | 16.10 | 16.31 | 16.41 |
+| Plate capacitance to ground, top / bottom, from the integrator run (fF) | 18.0 / 18.6 | 29.3 / 26.7 | 18.1 / 18.7 | 18.6 / 19.4 |
+| N_eff at that code (stages), stretch 15.6 | 15.87 | 18.64 | 15.51 | 16.93 |
+| N_eff at the column's trim code (stages) | 15.87 | 19.53 | 16.21 | 16.55 |
+| Column's N_eff (stages, transistors) | 16.24 | 16.11 | 16.31 | 16.41 |
 | SNR gain at 16 stages (dB), limit 11.6 | 11.93 | 11.95 | 11.92 | 11.92 |
 | Noise of one integration (uV) | 708.4 | 618.2 | 728.6 | 838.2 |
 
-The model meets the specification's agreement within 0.3 stages at slow_hot and fast_hot (0.11 at both) and misses it at typ (0.40). The three ways of taking the plates' capacitance that were tried are in the design notes. The column keeps 1.002 to 1.006 of its sum at each access below 400 mV, more than the blocks run alone keep, and the integrator run comes closest. Its slow_cold figures are wrong: the deck's bench switches that reset the input buses (L = 0.13 um) barely conduct at VCM there, so the first access falls short and the bench reads the shortfall as plate charge. The SNR gain holds at every corner, since photon and circuit noise both add in power over the 16 looks and the read adds one more integration's circuit noise.
+The model meets the specification's agreement within 0.3 stages at slow_hot and fast_hot (0.11 and 0.14) and misses it at typ (0.36). The three ways of taking the plates' capacitance that were tried are in the design notes. The column keeps 1.002 to 1.006 of its sum at each access below 400 mV, more than the blocks run alone keep, and the integrator run comes closest. Its slow_cold figures are wrong: the deck's bench switches that reset the input buses (L = 0.13 um) barely conduct at VCM there, so the first access falls short and the bench reads the shortfall as plate charge. The SNR gain holds at every corner, since photon and circuit noise both add in power over the 16 looks and the read adds one more integration's circuit noise.
 
 ## Sequencer flow
 
-`flow/run.sh` runs the stock ORFS flow on `rtl/tdi_ctrl.sv` for ihp-sg13g2 up to the finished, filled layout (the flow's LVS step fails as installed and is not run), with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the platform and a 5 % derate in `flow/constraint.sdc`. It then reads the routing violations and the worst setup and hold slack from the final database, one corner at a time. In the CI run of 848c525 the router left no violation, the worst setup slack was 4.70 ns (slow corner; 4.88 ns fast) and the worst hold slack 0.133 ns (fast corner; 0.384 ns slow). The worst setup path is phi2's 5 ns limit into its sampling register (`phi2_q`), as the flow's finish report shows. The flow takes about 5 minutes on two threads.
+`flow/run.sh` runs the stock ORFS flow on `rtl/tdi_ctrl.sv` for ihp-sg13g2 up to the finished, filled layout (the flow's LVS step fails as installed and is not run), with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the platform and a 5 % derate in `flow/constraint.sdc`. It then reads the routing violations and the worst setup and hold slack from the final database, one corner at a time. In the CI run of b2ddde8 the router left no violation, the worst setup slack was 4.70 ns (slow corner; 4.88 ns fast) and the worst hold slack 0.133 ns (fast corner; 0.384 ns slow). The worst setup path is phi2's 5 ns limit into its sampling register (`phi2_q`), as the flow's finish report shows. The flow takes about 5 minutes on two threads.
 
 ## Pins
 

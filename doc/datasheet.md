@@ -54,7 +54,7 @@ The scene must move one row pitch in 17/16 of a line time (about 4.5 us), becaus
 
 ![TDI frame at typ](tdi_frame.png)
 
-The frame above is the column bench at typ in the CI run of commit 848c525 (extracted hold array, other blocks schematic). It shows the differential output from the first TDI line after the trim to the read of scene line 2, and below it the three scored reads against their ideal sums.
+The frame above is the column bench at typ in the CI run of commit b2ddde8 (extracted hold array, other blocks schematic). It shows the differential output from the first TDI line after the trim to the read of scene line 2, and below it the three scored reads against their ideal sums.
 
 ## Trim
 
@@ -66,7 +66,7 @@ VCMTEST is set against the vcm pin so that the threshold lies half an output ste
 
 Here C_MIM is the drawn 380.8 fF holding MIM, LSB the Cb step and Cg the capacitance that a swap moves with each plate, for which the bench takes Cx. With the figures of the typical corner below this is 304.3 mV. A code can also be loaded directly through code_in and load. With load held high in test mode every trial runs at code_in, which is how the trim is characterised.
 
-Column bench, CI run of commit 848c525, extracted hold array (Cptotal, Cx and LSB from the bench's AC run of the array):
+Column bench, CI run of commit b2ddde8, extracted hold array (Cptotal, Cx and LSB from the bench's AC run of the array):
 
 | corner | Cptotal (fF) | Cb LSB (fF) | Cptotal (LSB) | Cx (fF) | VCMTEST - vcm (mV) | code | error (LSB) |
 |---|---|---|---|---|---|---|---|
@@ -77,17 +77,17 @@ Column bench, CI run of commit 848c525, extracted hold array (Cptotal, Cx and LS
 
 The column benches recompute the level at each corner from that corner's Cx and LSB, which a chip cannot do. With the typical level held at every corner and the phases from kit buffers, the trim fails its row at slow_cold.
 
-The eight fixed-seed mismatch samples of the trim bench at typ landed at codes 16 and 17, from 0.33 to 0.71 LSB from their Cptotal of 16.29 to 16.62 LSB.
+The eight fixed-seed mismatch samples of the trim bench at typ landed at codes 16 and 17, from 0.38 to 0.61 LSB from their Cptotal of 16.38 to 16.57 LSB.
 
 ![trim reads at typ](trim_typ.png)
 
 ![trim reads at slow_hot](trim_slow_hot.png)
 
-Both plots come from the column bench's traces in the same run. The upper panel is the differential output through the seven trials, with the level stored from each last integration (just before the comparator lets go of the output, 219 ns into the slot) and the read at the end of phi2. The lower panel is the change from one to the other against the threshold, with the trial's code on the axis and its bit as the code lines show it after done. Four trials run off the panel, and every trial carries its value at the foot. At typ the code-17 trial lies 0.8 mV above the threshold and its bit is cleared, so the search ends at 16 against 16.40 LSB. At slow_hot the same trial lies 3.9 mV below and the search ends at 17 against 14.99 LSB, which is the 2.01 LSB miss below.
+Both plots come from the column bench's traces in the same run. The upper panel is the differential output through the seven trials, with the level stored from each last integration (just before the comparator lets go of the output, 219 ns into the slot) and the read at the end of phi2. The lower panel is the change from one to the other against the threshold, with the trial's code on the axis and its bit as the code lines show it after done. Four trials run off the panel, and every trial carries its value at the foot. At typ the code-17 trial lies 1.8 mV above the threshold and its bit is cleared, so the search ends at 16 against 16.40 LSB. At slow_hot the same trial lies 3.4 mV below and the search ends at 17 against 14.99 LSB, which is the 2.01 LSB miss below.
 
 ## Results
 
-The figures come from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone of commit 848c525, started on 2026-12-20 and ending SIGNOFF OPEN after 114 minutes. The column benches (column, trim, memory, power), the settling bench and the noise bench run on the extracted hold array with every other block as a schematic, marked "extracted" below. The OTA loop benches run on schematics alone. Rows marked "model" come from the Python model, whose parameters come from block runs at the same corner, and the flow row from the sequencer's layout flow. The column's own figures are the same as in the CI run of commit b53c18f, whose circuit is the same.
+The figures come from one `.ci/run` (`make test`, whole `signoff run`) on a clean clone of commit b2ddde8, started on 2026-12-21 and ending SIGNOFF OPEN after 83 minutes. The column benches (column, trim, memory, power), the settling bench and the noise bench run on the extracted hold array with every other block as a schematic, marked "extracted" below. The OTA loop benches run on schematics alone. Rows marked "model" come from the Python model, whose parameters come from block runs at the same corner, and the flow row from the sequencer's layout flow. The array's netlist has each transistor's identical fingers written once with m=, which against the CI run of commit 848c525 (every finger a device, same circuit) moves the reads' errors by up to 0.07 % FS and the model's N_eff by up to 0.05 stages and leaves the trim code at every corner as it was; the mismatch samples draw afresh, since the array has fewer devices to draw for.
 
 | corner | process | supply | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -100,29 +100,30 @@ Limits are the specification's, or the project's own where marked.
 
 | row | source | limit | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
-| Effective stages after trim (stages) | extracted | >= 15.2 | 16.23 | 16.10 | 16.31 | 16.41 |
+| Effective stages after trim (stages) | extracted | >= 15.2 | 16.24 | 16.11 | 16.31 | 16.41 |
 | Trim code against Cptotal (LSB) | extracted | <= 2 | 0.40 | 1.99 | 2.01, missed | 1.07 |
-| Trim code against Cptotal, 8 mismatch samples (LSB) | extracted | <= 2 | 0.33 to 0.71 | | | |
-| Largest error of the three reads of the bench's scene at the code that its trim found (% FS) | extracted | <= 5 | 0.60 | 1.43 | 0.61 | 0.35 |
+| Trim code against Cptotal, 8 mismatch samples (LSB) | extracted | <= 2 | 0.38 to 0.61 | | | |
+| Largest error of the three reads of the bench's scene at the code that its trim found (% FS) | extracted | <= 5 | 0.54 | 1.43 | 0.65 | 0.35 |
 | OTA DC gain, transfer configuration (dB) | schematic | >= 66 | 73.1 | 75.0 | 70.2 | 71.1 |
 | OTA gain at +-300 mV differential output (dB, own row) | schematic | >= 66 | 72.5 | 73.7 | 69.8 | 69.8 |
 | Differential loop phase margin, loop deck with plain capacitors for the array, sampler and Cb bank (deg) | schematic | >= 55 | 89.0 | 89.7 | 87.9 | 87.6 |
 | Common-mode loop phase margin, the same loop deck (deg) | schematic | >= 55 | 132.5 | 125.7 | 125.9 | 128.2 |
 | Settling of a 600 mV step to 0.1 % (ns) | extracted | <= 100 | 69.3 | 82.7 | 80.0 | 57.2 |
-| Output common mode at the in-range trial reads (mV, own row) | extracted | <= 7 | 0.9 | 6.3 | 1.1 | 6.0 |
-| Input-bus common mode at the phi2 ends (mV, own row) | extracted | <= 30 | 21.4 | 25.1 | 27.8 | 28.8 |
-| Trial read after an over-range trial (LSB, own row) | extracted | <= 0.25 | 0.0002 | | | |
-| Input-referred noise per integration, from .noise (uV rms) | extracted | <= 500 | 707.7, missed | | | |
+| Output common mode at the in-range trial reads (mV, own row) | extracted | <= 7 | 0.9 | 6.2 | 1.1 | 6.0 |
+| Input-bus common mode at the phi2 ends (mV, own row) | extracted | <= 30 | 21.4 | 25.2 | 27.8 | 28.7 |
+| Trial read after an over-range trial (LSB, own row) | extracted | <= 0.25 | 0.0007 | | | |
+| Input-referred noise per integration, from .noise (uV rms) | extracted | <= 500 | 707.9, missed | | | |
 | Column power in TDI operation (mW) | extracted | <= 0.6 | 0.396 | | | |
+| Largest departure of a Cb bit from its binary share of the bank (LSB, own row) | schematic | <= 0.5 | 0.034 | 0.032 | 0.032 | 0.036 |
 | Array Cptotal inside the Cb range (fF, hold array configuration) | extracted | 13.9 to 121 | 17.52 | 17.49 | | 17.53 |
 | Logic bench failures / unknown outputs after reset | RTL | 0 / 0 | 0 / 0 | | | |
-| Model against transistors on effective stages (stages) | model | <= 0.3 | 0.40, missed | 3.42, missed | 0.11 | 0.11 |
+| Model against transistors on effective stages (stages) | model | <= 0.3 | 0.36, missed | 3.42, missed | 0.11 | 0.14 |
 | SNR improvement at 16 stages (dB) | model | >= 11.6 | 11.93 | 11.95 | 11.92 | 11.92 |
-| Effective stages after trim on the model (stages, stretch) | model | >= 15.6 | 15.82 | 18.64 | 15.50, missed | 16.90 |
+| Effective stages after trim on the model (stages, stretch) | model | >= 15.6 | 15.87 | 18.64 | 15.51, missed | 16.93 |
 | Extracted Cptotal inside the Cb range (LSB) | model | 13 to 114 | 16.40 | 15.01 | 14.99 | 18.07 |
 | Routing violations, worst setup and hold slack of the sequencer (ns) | flow | 0, >= 0, >= 0 | 0, 4.70, 0.133 | | | |
 
-The column bench reads three scene lines, lines 0 and 1 dark and line 2 at 150 mV in all 16 looks. An empty cell is a corner at which the row is not run. The specification sets noise and power at typ only. The mismatch samples run at typ, and CI runs the trial-memory bench at typ only, since a run takes 15 to 18 minutes. The logic bench runs in Icarus and the flow at the standard cells' own slow and fast corners, where no analog corner applies. The hold array's own configuration checks DRC, LVS and its Cptotal at typ, slow_cold and fast_hot.
+The column bench reads three scene lines, lines 0 and 1 dark and line 2 at 150 mV in all 16 looks. An empty cell is a corner at which the row is not run. The specification sets noise and power at typ only. The mismatch samples run at typ, and CI runs the trial-memory run at typ only, since a run takes about 16 minutes. The logic bench runs in Icarus and the flow at the standard cells' own slow and fast corners, where no analog corner applies. The hold array's own configuration checks DRC, LVS and its Cptotal at typ, slow_cold and fast_hot.
 
 ![effective stages and trim error against corner](corners.png)
 
@@ -131,8 +132,8 @@ The plot shows the two trimmed rows of the table at each corner with their limit
 ### Unmet rows
 
 - Trim error at slow_hot, 2.01 LSB against 2 LSB (code 17 against 14.99 LSB). Cx and the Cb LSB are both MIMs, so their ratio holds over the cap corners, while the plates' capacitance to ground is wiring, junctions and channel charge and moves by about 3.5 LSB between wcs and bcs. With the half LSB of the search's rounding that fills the 4 LSB window, so no single MIM Cx can meet the row at every corner. Three sizings of Cx have been run. A Cx drawn beside the array from the same wiring and switches as a plate would track it. The row also fails at slow_cold with VCMTEST held at its typical level and the phases from kit buffers.
-- Noise at typ, 707.7 uV against 500 uV, after three attempts on the bus node. With CS = 100 fF the reset term of CS and the OTA pair alone and the kT/C of the phi2 switches come to about 500 uV, so the row cannot be met by shrinking parasitics (see Noise).
-- Model against transistors, 0.40 stages at typ against 0.3, after three attempts at the plates' capacitance to ground (see Model against transistors). The 3.42 at slow_cold is a fault of the model bench's integrator run there, not of the column.
+- Noise at typ, 707.9 uV against 500 uV, after three attempts on the bus node. With CS = 100 fF the reset term of CS and the OTA pair alone and the kT/C of the phi2 switches come to about 500 uV, so the row cannot be met by shrinking parasitics (see Noise).
+- Model against transistors, 0.36 stages at typ against 0.3, after three attempts at the plates' capacitance to ground (see Model against transistors). The 3.42 at slow_cold is a fault of the model bench's integrator run there, not of the column.
 
 Other open items stand in `signoff/pending`. The ones that a user of the column would notice are the plate leakage at fast_hot (19 pA differential per capacitor, against 14 pA in the budget) and the trial memory at fast_hot, where a run outside CI on commit dd7234a (the circuit of 848c525) read 0.39 LSB after an over-range trial, and 0.77 LSB at ff, 85 C, 1.08 V. Clearing every plate to vcm in each trial's clear slot brought both under 0.015 LSB in trial runs, and is not in the column yet because it raises the plates' capacitance to ground.
 
@@ -142,33 +143,33 @@ The Python model (`model/`) follows one holding capacitor through its 16 integra
 
 | corner | column's code | model N_eff (stages) | column N_eff (stages) | gap (stages) |
 |---|---|---|---|---|
-| typ | 16 | 15.82 | 16.23 | 0.40 |
-| slow_cold | 17 | 19.53 | 16.10 | 3.42 |
-| slow_hot | 17 | 16.20 | 16.31 | 0.11 |
-| fast_hot | 17 | 16.52 | 16.41 | 0.11 |
+| typ | 16 | 15.87 | 16.24 | 0.36 |
+| slow_cold | 17 | 19.53 | 16.11 | 3.42 |
+| slow_hot | 17 | 16.21 | 16.31 | 0.11 |
+| fast_hot | 17 | 16.55 | 16.41 | 0.14 |
 
-CI run of commit 848c525, model against the column on the extracted array. The specification asks for agreement within 0.3 stages. The model gives the first integration right (36.8 mV against the column's 36.75 mV at typ), but the column keeps 1.002 to 1.006 of its sum at each access below 400 mV, a little more than the plates' capacitance to ground explains. The bench takes that capacitance from the integrator's own run of two accesses and a read, which comes closest of the three ways tried (the design notes give all three). At slow_cold the figure is wrong: the bench switches that reset the input buses in that run, of L = 0.13 um, barely conduct at VCM there, so its first access falls short and the bench reads the shortfall as plate charge.
+CI run of commit b2ddde8, model against the column on the extracted array. The specification asks for agreement within 0.3 stages. The model gives the first integration right (36.8 mV against the column's 36.75 mV at typ), but the column keeps 1.002 to 1.006 of its sum at each access below 400 mV, a little more than the plates' capacitance to ground explains. The bench takes that capacitance from the integrator's own run of two accesses and a read, which comes closest of the three ways tried (the design notes give all three). At slow_cold the figure is wrong: the bench switches that reset the input buses in that run, of L = 0.13 um, barely conduct at VCM there, so its first access falls short and the bench reads the shortfall as plate charge.
 
 For the SNR, 200000 frames with a fixed seed look at a dim scene line of 2500 electrons a look at 15 uV per electron (37.5 mV, with 0.75 mV rms of photon noise), and every integration and the read add the noise bench's circuit noise. The SNR after 16 stages is 11.92 to 11.95 dB above that of one integration at the four corners, against the ideal 12.04 dB and the specification's 11.6 dB.
 
 ## Sequencer layout
 
-The sequencer goes through the kit's stock ORFS flow for ihp-sg13g2 (`flow/run.sh`) up to the finished, filled layout, with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. The flow's LVS step fails as installed and is not run. In the CI run of 848c525 detailed routing left no violation, the worst setup slack was 4.70 ns at the slow corner and the worst hold slack 0.133 ns at the fast corner. The worst setup path is phi2's 5 ns limit into its sampling register, which the clock's relation to the phases needs (phi2 rises 10 ns and falls 5 ns ahead of a rising clock edge).
+The sequencer goes through the kit's stock ORFS flow for ihp-sg13g2 (`flow/run.sh`) up to the finished, filled layout, with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate. The flow's LVS step fails as installed and is not run. In the CI run of b2ddde8 detailed routing left no violation, the worst setup slack was 4.70 ns at the slow corner and the worst hold slack 0.133 ns at the fast corner. The worst setup path is phi2's 5 ns limit into its sampling register, which the clock's relation to the phases needs (phi2 rises 10 ns and falls 5 ns ahead of a rising clock edge).
 
 ## Power
 
-The column draws 0.396 mW at typ against the specification's 0.6 mW (power bench, CI run of commit 848c525, extracted hold array). The bench runs three lines of TDI with test low and averages the supply current over the last two, so the figure includes the OTA, the bias with its 10 uA input current, the drivers and the comparator. The phases and the clock come from the bench's own sources and are not counted.
+The column draws 0.396 mW at typ against the specification's 0.6 mW (power bench, CI run of commit b2ddde8, extracted hold array). The bench runs three lines of TDI with test low and averages the supply current over the last two, so the figure includes the OTA, the bias with its 10 uA input current, the drivers and the comparator. The phases and the clock come from the bench's own sources and are not counted.
 
 ## Noise
 
-The input-referred noise per integration is 707.7 uV rms at typ, against the specification's 500 uV (noise bench, CI run of commit 848c525, extracted hold array, schematic OTA). ngspice has no periodic noise analysis, so the figure is an estimate from .noise runs at the operating points of the two phases.
+The input-referred noise per integration is 707.9 uV rms at typ, against the specification's 500 uV (noise bench, CI run of commit b2ddde8, extracted hold array, schematic OTA). ngspice has no periodic noise analysis, so the figure is an estimate from .noise runs at the operating points of the two phases.
 
 | term | uV rms |
 |---|---|
-| input-bus reset, whole island of 288 fF | 489 |
+| input-bus reset, whole island of 288.5 fF | 489 |
 | transfer, charge left on CH in phi2 | 482 |
 | Cb and Cx flush | 171 |
-| total | 707.7 |
+| total | 707.9 |
 
 The reset term covers the whole input-bus node at the moment phi1e opens, not CS alone. Its floor with CS alone is sqrt(2kT/CS), 288 uV at 27 C. Most of the transfer term comes from the switches that open together with the holding capacitor, and it stays near kT over CH in series with the bus node whatever the switch width. The design notes give the three layout attempts and the split of the island.
 
@@ -187,4 +188,4 @@ The plots of this datasheet are drawn from a whole sign-off run folder with
 
     make datasheet-plots RUN=build/signoff/tdi_column
 
-which writes `tdi_frame.png`, `corners.png`, `trim_typ.png` and `trim_slow_hot.png` into `doc/` and installs matplotlib where it is missing. The committed plots come from the folder of the CI run of commit 848c525, and are the same as those of commit b53c18f. The layout pictures come from `make pictures`.
+which writes `tdi_frame.png`, `corners.png`, `trim_typ.png` and `trim_slow_hot.png` into `doc/` and installs matplotlib where it is missing. The committed plots come from the folder of the CI run of commit b2ddde8. The layout pictures come from `make pictures`.

@@ -35,6 +35,8 @@ Each note is a failure met while building the column, with its cause and the fix
 - **Planted fault with no operating point.** The fault that joins the two OTA outputs (one output label slipped to outn) stopped failing the gain row in the CI run of commit a9b9f18. At slow_hot the loop bench's full-scale operating point, which needs 600 mV between the joined outputs, has no solution, so ngspice stops and the row gives no value there, which the sign-off does not count as caught. The other three corners fail (25, -34 and 6 dB). The fault stays in and is listed in `signoff/pending`. A second circuit fault swaps the phases of the load reset, which ties the p-half load gate to its mid node in phi2. It moves the small-signal gain little, because the stage then works as a mirror load, but the gain at +-300 mV falls to 63.4 dB at slow_hot.
 - **Output common mode under mismatch (open).** The trim bench prints the output common mode at the trial reads for each mismatch sample, though no row judges it there. In the CI run of commit a9b9f18 the eight samples at typical gave 0.2 to 14.7 mV, against 2.0 mV without mismatch, since the switched-capacitor CMFB passes the mismatch of its replica and of the load reset straight to the outputs (R15). The decision does not see the common mode, and every sample trimmed within 0.7 LSB, but the input buses follow it (up to 20 mV in those samples). A CMFB with an error amplifier would divide it.
 - **Time reversal at the reset release.** The first memory run with the load reset stopped on an Icarus time reversal at 0.563 us, the first clock edge after rst_n rises. The guard breakpoints now cover every clock edge from the start to the first trial, each trial's clear slot, its last integration and read, and the slots around the start of the scene. The memory run at typical took 14.4 minutes with them, against 15.0 without.
+- **CI past its limit.** The CI run of commit c22fac0 took 134 minutes on 8 cores, and a landing run was stopped at 120. The four column runs set the length of the rows (81 to 96 minutes of transient, then about 7 of the model's block runs), the memory bench started only once the trim samples were done because its row is the last, and the Cb-bank fault reran the model bench at four corners in one job (23 minutes). In a 10 us test of the column at typ (reset, idle line and the first trial, the 40 most guarded slots) the array's identical fingers written once with m= took a run from 585 s (beside four other runs) to 512 s (beside one), and with KLU and two guard breakpoints per clock edge instead of three to 451 s. The outputs stayed within 0.05 % of those on Magic's netlist up to the first trial's 990 mV (0.44 mV there), and KLU alone changed nothing. The column bench now starts the model's block runs beside its transient, the memory run goes in the power bench's job, and a short AC bench of the Cb bank's bit weights (cb_bits, about 30 s a corner) catches the bank fault. The CI run of commit b2ddde8 took 83 minutes: the column transients 61 to 70 minutes, a trim sample 23 to 27, the power and memory runs 7 and 16, the rows 81 minutes and the faults 2. Against the run of 848c525 the reads' errors moved by up to 0.07 % FS and the model's N_eff by up to 0.05 stages, and the trim code stayed at every corner. The trim bench's mismatch samples draw afresh, since the array has fewer devices to draw for.
+- **Fingers merged into one device.** The first merge wrote each transistor's fingers as one device of the total width with ng fingers and the fingers' junctions summed. The 10 us test took 457 s (beside four other runs), but the over-range first trial grew 1.6 % apart from Magic's netlist within eleven accesses (16 mV at 990 mV). With ng the kit's model treats the finger geometry itself; the cause was not traced further. The fingers are now copies with m=.
 
 ## Headroom at slow_cold
 
