@@ -65,8 +65,8 @@ def merge(text):
     # ngspice evaluates each one. Fingers on the same nets with the same sizes and junctions are one
     # line with m=, evaluated once; the kit's mismatch model still draws the threshold spread over
     # the total area (it divides by sqrt(m l w)). We don't write one device with ng fingers instead:
-    # the model then splits the junctions by finger itself, and an over-range trial grew 1.6 % apart
-    # from Magic's netlist within eleven accesses.
+    # the kit's model then works out the finger geometry itself, and an over-range trial grew 1.6 %
+    # apart from Magic's netlist within eleven accesses.
     out, groups = [], {}
     for line in lines_of(text):
         device = transistor(line)
